@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Whole-macro benches that need several transients: trip, trim, recovery, supply, loopfloor, power.
+
+d_cosim runs its Icarus simulation once per ngspice process, so the trim search is one deck
+and every later run, with the code it found, is a deck of its own.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD_US = 100.0
+SOAK_C = 85
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:\s.*)?$")
+FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^\s*ERROR\b|can not be reused|"
+                     r"mismatched XSPICE|failed!|out of interval", re.M)
+
+
+COSIM = "$ROOT/build/rtl/cts_trim.vvp"
+INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def inline(path):
+    """A project file with the project files that it includes written in. ngspice lowers the case of
+    a path in sim_args, so the logic's path stays a token that simulate() replaces with a link."""
+    text = Path(path).read_text()
+    return INCLUDE.sub(lambda match: inline(ROOT / match[1]), text)
+
+
+def parse_values(text, wanted):
+    """The last 'name = number' line of each wanted name. A missing or unparsed name fails."""
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"no value printed for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in wanted}
+
+
+def code_bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"code {code} out of range")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def code_from_levels(levels, vdd):
+    """The code read from the four CODE lines, bit 0 first. A line between the thirds of the supply fails."""
+    code = 0
+    for bit, volts in enumerate(levels):
+        if vdd / 3 < volts < 2 * vdd / 3:
+            raise SimulationError(f"CODE{bit} sits at {volts:.3f} V, neither level")
+        code |= (volts > vdd / 2) << bit
+    return code
+
+
+def trip_by_bisection(reads_hot, low, high):
+    """Least temperature on the 1 C grid in (low, high] that reads hot, with low cool and high hot assumed.
+
+    The assumption is not tested here: a macro that is hot at low returns low + 1, and one that is
+    cool at high returns high, both outside any bound that these benches judge against.
+    """
+    while high - low > 1:
+        middle = (low + high) // 2
+        if reads_hot(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def exhaustive_code(hot_by_code):
+    """The trim rule on a full sweep: the highest code still reading hot, or code 0 if none does."""
+    hot = [code for code, reads in enumerate(hot_by_code) if reads]
+    return max(hot) if hot else 0
+
+
+class Bench:
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.runs = 0
+
+    def simulate(self, name, lines, control, wanted, vdd=None, step="100n"):
+        vdd = self.vdd if vdd is None else vdd
+        lines = dict(lines)
+        parts = [part if isinstance(part, Path) else ROOT / "benches" / "lib" / f"{part}.inc" for part in lines.pop("include")]
+        initial = lines.pop("initial", "")
+        includes = "\n".join(inline(part) for part in parts) + "\n" + initial
+        params = " ".join(f"{key}={value}" for key, value in lines.items())
+        text = (f"* {name}\n.include {self.header}\n.include {self.netlist}\n.param vdd={vdd}\n"
+                f"{includes}\n" + (f".param {params}\n" if params else "") +
+                ".control\nset num_threads=1\n" + control.replace("STEP", step) + "\n.endc\n.end\n")
+        deck = self.folder / f"{name}.sp"
+        logic = self.folder / "cts_trim.vvp"
+        if COSIM in text and not logic.exists():
+            logic.symlink_to(ROOT / "build" / "rtl" / "cts_trim.vvp")
+        text = text.replace(COSIM, "./cts_trim.vvp")
+        deck.write_text(text)
+        self.runs += 1
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if done.returncode != 0 or FAILURE.search(log):
+            cause = FAILURE.search(log)
+            raise SimulationError(f"{name}: {cause[0] if cause else 'exit code %d' % done.returncode}; see {deck.with_suffix('.log')}")
+        return parse_values(log, wanted)
+
+    def search(self, vdd=None):
+        """The trim search at the 85 C soak, cts_trim in d_cosim; returns the code it leaves."""
+        stop = 10 * PERIOD_US + 10
+        control = (f"save v(code0) v(code1) v(code2) v(code3) v(done) v(hot)\noption temp={SOAK_C}\n"
+                   f"tran STEP {stop}u\n" +
+                   "".join(f"meas tran line{bit} find v(code{bit}) at={stop - 5}u\n" for bit in range(4)) +
+                   f"meas tran done_level find v(done) at={stop - 5}u\n"
+                   f"meas tran hot_level find v(hot) at={stop - 5}u")
+        found = self.simulate("search", {"include": ["macro", "logic"], "start": 1, "load": 0,
+                                         "cin0": 0, "cin1": 0, "cin2": 0, "cin3": 0},
+                              control, ["line0", "line1", "line2", "line3", "done_level", "hot_level"], vdd=vdd)
+        supply = self.vdd if vdd is None else vdd
+        if found["done_level"] < supply / 2:
+            raise SimulationError("the search did not finish within ten periods")
+        if found["hot_level"] > supply / 2:
+            raise SimulationError("HOT was high at the end of the search with trim_start held")
+        return code_from_levels([found[f"line{bit}"] for bit in range(4)], supply)
+
+    def static(self, name, code, temp, periods=2, vdd=None, start_hot=False, extra_save="", extra_meas=""):
+        """Periods of reset and sample with a static code; returns HOTR after the last sample, and more."""
+        stop = periods * PERIOD_US + 5
+        supply = self.vdd if vdd is None else vdd
+        initial = f".ic v(xdut.vb)=0 v(xdut.vhold)={supply}" if start_hot else ""
+        control = (f"save v(hotr) {extra_save}\noption temp={temp}\n" +
+                   f"tran STEP {stop}u\nmeas tran hotr_level find v(hotr) at={stop - 1}u\n{extra_meas}")
+        bits = code_bits(code)
+        wanted = ["hotr_level"] + re.findall(r"(?m)^meas tran (\w+)", extra_meas)
+        found = self.simulate(name, {"include": ["macro", "code"], "initial": initial, **{f"code{bit}": bits[bit] for bit in range(4)}},
+                              control, wanted, vdd=vdd)
+        found["hot"] = found["hotr_level"] > supply / 2
+        return found
+
+    def trip(self, code, vdd=None, tag=""):
+        return trip_by_bisection(lambda temp: self.static(f"trip{tag}_{temp}", code, temp, vdd=vdd)["hot"], 70, 100)
+
+
+def bench_trip(bench):
+    code = bench.search()
+    trip = bench.trip(code)
+    checks = sorted({*range(trip + 4, 105, 5), 105})
+    top = trip
+    for temp in checks:
+        if not bench.static(f"hold_{temp}", code, temp)["hot"]:
+            break
+        top = temp
+    # R2: one degree below the trip, starting collapsed and with the hold at the hot level
+    below = bench.static("hysteresis", code, trip - 1, start_hot=True)
+    print(f"code = {code}")
+    print(f"trip_c = {trip}")
+    print(f"hold_top_c = {top}")
+    print(f"hysteresis_cool = {0 if below['hot'] else 1}")
+
+
+def bench_trim(bench):
+    code = bench.search()
+    window = 2 * PERIOD_US
+    stop = 16 * window + 5
+    # each code from 5 us into its window; HOTR read after the window's second sample
+    sources = []
+    for bit in range(4):
+        points = ["0 0"]
+        for step in range(16):
+            level = f"{bench.vdd * ((step >> bit) & 1)}"
+            points.append(f"{step * window + 5}u {level}" if step else f"5u {level}")
+            points.append(f"{(step + 1) * window + 4.99}u {level}")
+        sources.append(f"vcs{bit} cs{bit} 0 pwl({' '.join(points)})")
+    control = "save v(hotr)\n" + f"option temp={SOAK_C}\ntran 100n {stop}u\n" + "".join(
+        f"meas tran hot{step} find v(hotr) at={(step + 1) * window + 4}u\n" for step in range(16))
+    (bench.folder / "sweep.inc").write_text("\n".join(sources) + "\n" + "".join(
+        f"xbc{bit} code{bit} cs{bit} vdd 0 sg13g2_buf_1\n" for bit in range(4)))
+    found = bench.simulate("sweep", {"include": ["macro", bench.folder / "sweep.inc"]}, control, [f"hot{step}" for step in range(16)])
+    hot = [found[f"hot{step}"] > bench.vdd / 2 for step in range(16)]
+    swept = exhaustive_code(hot)
+    print(f"code = {code}")
+    print(f"swept_code = {swept}")
+    print("hot_codes = " + str(sum(hot)))
+    print(f"code_error = {abs(code - swept)}")
+
+
+def bench_recovery(bench):
+    code = bench.search()
+    found = bench.static("recovery", code, 70, periods=3, start_hot=True,
+                         extra_meas="meas tran t_cool when v(hotr)=VHALF fall=last\n".replace("VHALF", str(bench.vdd / 2)))
+    if found["hot"]:
+        raise SimulationError("HOTR still reads hot after three periods at 70 C")
+    print(f"code = {code}")
+    print(f"cool_us = {found['t_cool'] * 1e6:.2f}")
+
+
+def bench_supply(bench):
+    code = bench.search(vdd=1.2)
+    low = bench.trip(code, vdd=1.08, tag="_low")
+    high = bench.trip(code, vdd=1.32, tag="_high")
+    print(f"code = {code}")
+    print(f"trip_low_supply_c = {low}")
+    print(f"trip_high_supply_c = {high}")
+    print(f"trip_shift_c = {abs(high - low)}")
+
+
+def bench_loopfloor(bench):
+    code = bench.search()
+    probes = {"i1": [f"@n.xdut.xcore.xm1_{index}.nsg13_lv_pmos[ids]" for index in range(3)],
+              "i2": [f"@n.xdut.xcore.xm2_{index}.nsg13_lv_pmos[ids]" for index in range(3)]}
+    save = " ".join(probe for group in probes.values() for probe in group)
+    # end of the second settle phase, on point A, with no reset current in VB
+    meas = "".join(f"meas tran {name}_{index} find {probe} at=200u\n"
+                   for name, group in probes.items() for index, probe in enumerate(group))
+    found = bench.static("loop", code, 70, extra_save=save, extra_meas=meas)
+    branches = {name: abs(sum(found[f"{name}_{index}"] for index in range(3))) * 1e9 for name in probes}
+    print(f"code = {code}")
+    print(f"loop_i1_na = {branches['i1']:.2f}")
+    print(f"loop_i2_na = {branches['i2']:.2f}")
+    print(f"loop_min_na = {min(branches.values()):.2f}")
+
+
+def bench_power(bench):
+    code = bench.search()
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    found = bench.static("power", code, temp, periods=10, extra_save="i(vsupa)",
+                         extra_meas="meas tran q_analog integ i(vsupa) from=5u to=1005u\n")
+    print(f"code = {code}")
+    print(f"iavg_ua = {-found['q_analog'] / 1000e-6 * 1e6:.4f}")
+
+
+BENCHES = {"trip": bench_trip, "trim": bench_trim, "recovery": bench_recovery, "supply": bench_supply,
+           "loopfloor": bench_loopfloor, "power": bench_power}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: macro.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = Bench()
+    try:
+        BENCHES[argv[1]](bench)
+    except SimulationError as error:
+        print(f"macro.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    print(f"runs = {bench.runs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

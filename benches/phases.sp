@@ -1,0 +1,49 @@
+* phases: sample block with its neighbours, 10 kHz, 3 periods
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param tr=10n
+vsup sup 0 {vdd}
+rsup sup vdda 10
+csup vdda 0 1n
+vlog logs 0 {vdd}
+rlog logs vdd 10
+clog vdd 0 100p
+* ammeter: the sample block's own VDDA
+vsm vdda vdda_s 0
+
+xbias vdda 0 pbias cts_bias
+xcore vdda 0 vb vn c0 c1 c2 c3 cts_core
+rc0 c0 0 1k
+rc1 c1 0 1k
+rc2 c2 0 1k
+rc3 c3 vdd 1k
+vclk ck 0 pulse(0 {vdd} 10u {tr} {tr} {50u-tr} 100u)
+xbuf clk ck vdd 0 sg13g2_buf_1
+xsmp vdda_s 0 clk pbias vb vcmp vhold cts_sample
+xout vdda vdd 0 pbias vb vcmp vhold hotr cts_output
+
+.options method=gear reltol=1e-4
+.save v(vdda) v(vb) v(vcmp) v(vhold) v(hotr) v(xsmp.smp) v(xsmp.rstb) i(vsm)
+.control
+set num_threads=1
+tran 10n 310u 0 5n
+meas tran vsup find v(vdda) at=1u
+let hv=vsup/2
+meas tran smp_s when v(xsmp.smp)=$&hv rise=1 td=205u
+meas tran smp_e when v(xsmp.smp)=$&hv fall=1 td=205u
+meas tran rst_s when v(xsmp.rstb)=$&hv fall=1 td=205u
+meas tran rst_e when v(xsmp.rstb)=$&hv rise=1 td=205u
+let smp_us=(smp_e-smp_s)*1e6
+let gap_us=(rst_s-smp_e)*1e6
+let rst_us=(rst_e-rst_s)*1e6
+meas tran qdd integ i(vsm) from=210u to=310u
+let qdd_pc=qdd*1e12
+* hold: from the end of the second sample to the third
+meas tran vh_a find v(vhold) at=115u
+meas tran vh_b find v(vhold) at=209.9u
+let droop_mv=abs(vh_a-vh_b)*1e3
+meas tran vb_settled find v(vb) at=209.9u
+meas tran vcmp_settled find v(vcmp) at=209.9u
+meas tran hotr_v find v(hotr) at=309u
+print smp_us gap_us rst_us qdd_pc droop_mv vb_settled vcmp_settled hotr_v
+.endc
+.end

@@ -1,0 +1,71 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import macro  # noqa: E402
+
+
+class ParseValues(unittest.TestCase):
+    def test_known_lines(self):
+        text = "trip_c              =  8.400000e+01\nnoise\ncode = 5\n"
+        self.assertEqual(macro.parse_values(text, ["trip_c", "code"]), {"trip_c": 84.0, "code": 5.0})
+
+    def test_last_value_wins(self):
+        self.assertEqual(macro.parse_values("x = 1\nx = 2\n", ["x"])["x"], 2.0)
+
+    def test_missing_name_fails(self):
+        with self.assertRaises(macro.SimulationError):
+            macro.parse_values("trip_c = 84\n", ["trip_c", "hold_top_c"])
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(macro.SimulationError):
+            macro.parse_values("trip_c = failed\n", ["trip_c"])
+
+
+class CodeLevels(unittest.TestCase):
+    def test_bit_order(self):
+        self.assertEqual(macro.code_from_levels([1.2, 0.0, 0.0, 0.0], 1.2), 1)
+        self.assertEqual(macro.code_from_levels([0.0, 0.0, 0.0, 1.2], 1.2), 8)
+        self.assertEqual(macro.code_from_levels([1.2, 0.0, 1.2, 1.2], 1.2), 13)
+
+    def test_middle_level_fails(self):
+        with self.assertRaises(macro.SimulationError):
+            macro.code_from_levels([0.6, 0.0, 0.0, 0.0], 1.2)
+
+    def test_bits_round_trip(self):
+        for code in range(16):
+            self.assertEqual(macro.code_from_levels([1.2 * bit for bit in macro.code_bits(code)], 1.2), code)
+        with self.assertRaises(ValueError):
+            macro.code_bits(16)
+
+
+class Bisection(unittest.TestCase):
+    def test_known_trip(self):
+        for trip in (71, 84, 85, 86, 99, 100):
+            asked = []
+            found = macro.trip_by_bisection(lambda temp: asked.append(temp) or temp >= trip, 70, 100)
+            self.assertEqual(found, trip)
+            self.assertLessEqual(len(asked), 5)
+
+    def test_edges_fall_outside_the_row(self):
+        self.assertEqual(macro.trip_by_bisection(lambda temp: True, 70, 100), 71)
+        self.assertEqual(macro.trip_by_bisection(lambda temp: False, 70, 100), 100)
+
+
+class TrimRule(unittest.TestCase):
+    def test_highest_hot_code(self):
+        hot = [code <= 6 for code in range(16)]
+        self.assertEqual(macro.exhaustive_code(hot), 6)
+
+    def test_either_order(self):
+        self.assertEqual(macro.exhaustive_code([True] * 3 + [False] * 13), 2)
+        self.assertEqual(macro.exhaustive_code([False] * 13 + [True] * 3), 15)
+
+    def test_ends(self):
+        self.assertEqual(macro.exhaustive_code([False] * 16), 0)
+        self.assertEqual(macro.exhaustive_code([True] * 16), 15)
+
+
+if __name__ == "__main__":
+    unittest.main()
