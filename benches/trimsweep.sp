@@ -6,7 +6,7 @@ Trip at every code, by DC temperature sweeps of the whole macro held in its sett
 .param code0=0 code1=0 code2=0 code3=0
 .csparam vhalf={vdd/2}
 .csparam vsup={vdd}
-.nodeset v(xdut.vb)=0.8 v(xdut.vn)=0.35
+.nodeset v(xdut.vb)=0.5 v(xdut.vn)=0.2 v(xdut.xcore.x)=0.2 v(xdut.xcore.s)=0.02
 .control
 set num_threads=1
 save v(xdut.vcmp)

@@ -10,6 +10,10 @@ UNIT_WIDTH = "0.5u"
 M6_DEVICES = 9
 M6_FINGERS = 10
 M3_WIDTH = "1.5u"
+M7_WIDTH = "0.15u"
+M7_LENGTH = "6u"
+M7_SERIES = 2
+M7_STRINGS = 4
 
 
 def stack(name, drain, gate, source, width, fingers=""):
@@ -41,16 +45,18 @@ def netlist():
               "* 0.5u keeps most of the narrow-width threshold shift out of M5, and 30u of length keeps",
               "* beta5 and the off-state leakage low at a gate area that VN can slew."]
     for index in range(BASE_UNITS):
-        lines += unit("VN", f"base{index}")
+        lines += unit("VSS", f"base{index}")
     lines += ["", "* array: group n is on while CODEn is low, so code 15 has the fewest units and the highest trip",
-              "* A group is switched in its source: off, its source is tied to VN, so no node inside it floats.",
-              "* A drain or gate switch left the inner nodes of an open stack to leakage, and the transient",
-              "* stopped on them when the code changed."]
+              "* Each unit is switched in its own source: off, its source is tied to VN, so no node inside it",
+              "* floats. A drain or gate switch left the inner nodes of an open stack to leakage, and the",
+              "* transient stopped on them when the code changed. A switch per unit, not per group, keeps",
+              "* the switches' leakage in proportion to the weight, so the steps stay binary."]
     for bit in range(4):
         for index in range(2 ** bit):
-            lines += unit(f"s{bit}", f"b{bit}_{index}")
-        lines.append(f"xon{bit} s{bit} codeb{bit} VSS VSS sg13_lv_nmos w=1u l=0.5u   $ source switch; nanoamps, so no drop")
-        lines.append(f"xshort{bit} s{bit} CODE{bit} VN VSS sg13_lv_nmos w=0.3u l=0.5u   $ an open group sits at VN with no VDS")
+            tag = f"b{bit}_{index}"
+            lines += unit(f"s{tag}", tag)
+            lines.append(f"xon{tag} s{tag} codeb{bit} VSS VSS sg13_lv_nmos w=0.3u l=1u   $ on: a few nA, so a mV drop; off: little leakage from VN")
+            lines.append(f"xshort{tag} s{tag} CODE{bit} VN VSS sg13_lv_nmos w=0.15u l=1u   $ ties an open unit's source to VN; narrow for low leakage when on")
         lines.append("")
     lines.append("* code inverters")
     for bit in range(4):
@@ -61,20 +67,28 @@ def netlist():
     for index in range(M6_DEVICES):
         lines += stack(f"m6_{index}", "x", "VN", "s", f"{0.5 * M6_FINGERS:g}u", f" ng={M6_FINGERS}")
     lines += ["",
-              "* M7: MOS resistor, four strings of two 0.15u/6u",
-              "* Minimum width gives M7 the larger process shift of a narrow device, which cancels the shift",
-              "* of the M3 and M5 pair in the trip. Four strings average its mismatch."]
-    for index in range(4):
-        lines.append(f"xm7_{index}a s VB m7_{index} VSS sg13_lv_nmos w=0.15u l=6u")
-        lines.append(f"xm7_{index}b m7_{index} VB VSS VSS sg13_lv_nmos w=0.15u l=6u")
+              f"* M7: MOS resistor, {M7_STRINGS} strings of {M7_SERIES} {M7_WIDTH}/{M7_LENGTH}",
+              "* Narrow and short, M7 takes the larger process shift of a small device, which cancels the",
+              "* shift of the M3 and M5 pair in the trip. Several strings average its mismatch."]
+    for string in range(M7_STRINGS):
+        nodes = ["s"] + [f"m7_{string}_{index}" for index in range(1, M7_SERIES)] + ["VSS"]
+        for index in range(M7_SERIES):
+            lines.append(f"xm7_{string}_{index} {nodes[index]} VB {nodes[index + 1]} VSS sg13_lv_nmos w={M7_WIDTH} l={M7_LENGTH}")
     lines.append(".ends cts_core")
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
+    for setting in sys.argv[1:]:
+        if "=" in setting:
+            key, value = setting.split("=", 1)
+            globals()[key] = type(globals()[key])(value)
+    sys.argv = [arg for arg in sys.argv if "=" not in arg]
     target = Path(__file__).resolve().parent.parent / "cells" / "cts_core.spice"
     if sys.argv[1:] == ["--check"]:
         if target.read_text() != netlist():
             sys.exit(f"{target} differs from what scripts/gen_core.py types out")
+    elif sys.argv[1:2] == ["--out"]:
+        Path(sys.argv[2]).write_text(netlist())
     else:
         target.write_text(netlist())
