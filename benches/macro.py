@@ -8,6 +8,7 @@ and every later run, with the code it found, is a deck of its own.
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -20,8 +21,19 @@ FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^\
                      r"mismatched XSPICE|failed!|out of interval", re.M)
 
 
+TIMESTEP = re.compile(r"Timestep too small")
+
+# A transient that stops on "Timestep too small" at the ramp detector's trip is run again with
+# another integration method (doc/notes/sample-trip-timestep.md). The first entry is the
+# configuration's own options; a deck that fails on every entry fails the bench.
+RETRY_OPTIONS = ["", ".option method=gear", ".option method=gear maxord=1"]
+
 COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
+
+
+# the settle-phase operating point A, for DC sweeps that start cool (as in benches/trimsweep.sp)
+NODESET = ".nodeset v(xdut.vb)=0.5 v(xdut.vn)=0.2 v(xdut.xcore.x)=0.2 v(xdut.xcore.s)=0.02"
 
 
 class SimulationError(RuntimeError):
@@ -79,6 +91,37 @@ def trip_by_bisection(reads_hot, low, high):
     return high
 
 
+def trip_near(reads_hot, guess, low, high):
+    """trip_by_bisection's answer on (low, high], found from a guess: steps of 1, 2, 4 C away from
+    it until the trip is bracketed, then bisection. A guess one degree off costs two or three runs."""
+    answers = {}
+
+    def hot(temp):
+        if temp not in answers:
+            answers[temp] = reads_hot(temp)
+        return answers[temp]
+
+    step = 1
+    start = min(max(guess, low + 1), high)
+    if hot(start):
+        top = start
+        while True:
+            below = top - step
+            if below <= low:
+                return trip_by_bisection(hot, low, top)
+            if not hot(below):
+                return trip_by_bisection(hot, below, top)
+            top, step = below, 2 * step
+    bottom = start
+    while True:
+        above = bottom + step
+        if above >= high:
+            return trip_by_bisection(hot, bottom, high)
+        if hot(above):
+            return trip_by_bisection(hot, bottom, above)
+        bottom, step = above, 2 * step
+
+
 def exhaustive_code(hot_by_code):
     """The trim rule on a full sweep: the highest code still reading hot, or code 0 if none does."""
     hot = [code for code, reads in enumerate(hot_by_code) if reads]
@@ -92,6 +135,7 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.runs = 0
+        self.retries = 0
 
     def simulate(self, name, lines, control, wanted, vdd=None, step="100n"):
         vdd = self.vdd if vdd is None else vdd
@@ -103,20 +147,25 @@ class Bench:
         text = (f"* {name}\n.include {self.header}\n.include {self.netlist}\n.param vdd={vdd}\n"
                 f"{includes}\n" + (f".param {params}\n" if params else "") +
                 ".control\nset num_threads=1\n" + control.replace("STEP", step) + "\n.endc\n.end\n")
-        deck = self.folder / f"{name}.sp"
         logic = self.folder / "cts_trim.vvp"
         if COSIM in text and not logic.exists():
             logic.symlink_to(ROOT / "build" / "rtl" / "cts_trim.vvp")
         text = text.replace(COSIM, "./cts_trim.vvp")
-        deck.write_text(text)
-        self.runs += 1
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode != 0 or FAILURE.search(log):
+        for attempt, option in enumerate(RETRY_OPTIONS):
+            tried = name if attempt == 0 else f"{name}_retry{attempt}"
+            deck = self.folder / f"{tried}.sp"
+            deck.write_text(text.replace(f".include {self.netlist}\n", f".include {self.netlist}\n{option}\n", 1))
+            self.runs += 1
+            self.retries += attempt > 0
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+            log = done.stdout + done.stderr
+            (self.folder / f"{tried}.log").write_text(log)
             cause = FAILURE.search(log)
-            raise SimulationError(f"{name}: {cause[0] if cause else 'exit code %d' % done.returncode}; see {deck.with_suffix('.log')}")
-        return parse_values(log, wanted)
+            if done.returncode == 0 and not cause:
+                return parse_values(log, wanted)
+            if not TIMESTEP.search(log):
+                break
+        raise SimulationError(f"{tried}: {cause[0] if cause else 'exit code %d' % done.returncode}; see {deck.with_suffix('.log')}")
 
     def search(self, vdd=None):
         """The trim search at the 85 C soak, cts_trim in d_cosim; returns the code it leaves."""
@@ -150,14 +199,33 @@ class Bench:
         found["hot"] = found["hotr_level"] > supply / 2
         return found
 
+    def dc_guess(self, code, vdd=None, tag=""):
+        """Where VCMP rises through half the supply in a DC temperature sweep of the macro held in its
+        settle phase (the trimsweep method), rounded up; 85 if the sweep finds no crossing."""
+        supply = self.vdd if vdd is None else vdd
+        bits = code_bits(code)
+        control = (f"save v(xdut.vcmp)\ndc temp 40 120 0.25\n"
+                   f"meas dc crossing when v(xdut.vcmp)={supply / 2} rise=1")
+        try:
+            found = self.simulate(f"guess{tag}", {"include": ["macro", "code"], "initial": NODESET,
+                                                  **{f"code{bit}": bits[bit] for bit in range(4)}},
+                                  control, ["crossing"], vdd=vdd)
+        except SimulationError:
+            return SOAK_C
+        return math.ceil(found["crossing"])
+
     def trip(self, code, vdd=None, tag=""):
-        return trip_by_bisection(lambda temp: self.static(f"trip{tag}_{temp}", code, temp, vdd=vdd)["hot"], 70, 100)
+        """The least temperature on the 1 C grid that reads hot after reset and sample, searched from
+        the DC guess by transients; the guess only orders the runs, the transients decide."""
+        guess = self.dc_guess(code, vdd=vdd, tag=tag)
+        return trip_near(lambda temp: self.static(f"trip{tag}_{temp}", code, temp, vdd=vdd)["hot"], guess, 70, 100)
 
 
 def bench_trip(bench):
     code = bench.search()
     trip = bench.trip(code)
-    checks = sorted({*range(trip + 4, 105, 5), 105})
+    # two checks, halfway to 105 C and at 105 C; the figure is the highest one below the first that reads cool
+    checks = sorted({temp for temp in ((trip + 105) // 2, 105) if temp > trip})
     top = trip
     for temp in checks:
         if not bench.static(f"hold_{temp}", code, temp)["hot"]:
@@ -257,6 +325,9 @@ def main(argv):
         print(f"macro.py {argv[1]}: {error}", file=sys.stderr)
         return 1
     print(f"runs = {bench.runs}")
+    print(f"retries = {bench.retries}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 

@@ -53,6 +53,30 @@ class Bisection(unittest.TestCase):
         self.assertEqual(macro.trip_by_bisection(lambda temp: False, 70, 100), 100)
 
 
+class TripNear(unittest.TestCase):
+    def test_same_answer_as_bisection(self):
+        for trip in range(71, 101):
+            for guess in (60, 71, 80, 84, 85, 86, 90, 100, 110):
+                found = macro.trip_near(lambda temp: temp >= trip, guess, 70, 100)
+                self.assertEqual(found, trip, (trip, guess))
+
+    def test_edges_fall_outside_the_row(self):
+        for guess in (70, 85, 100):
+            self.assertEqual(macro.trip_near(lambda temp: True, guess, 70, 100), 71)
+            self.assertEqual(macro.trip_near(lambda temp: False, guess, 70, 100), 100)
+
+    def test_good_guess_costs_two_runs(self):
+        for guess in (84, 85):
+            asked = []
+            macro.trip_near(lambda temp: asked.append(temp) or temp >= 85, guess, 70, 100)
+            self.assertEqual(sorted(asked), [84, 85])
+
+    def test_no_temperature_twice(self):
+        asked = []
+        macro.trip_near(lambda temp: asked.append(temp) or temp >= 77, 95, 70, 100)
+        self.assertEqual(len(asked), len(set(asked)))
+
+
 class TrimRule(unittest.TestCase):
     def test_highest_hot_code(self):
         hot = [code <= 6 for code in range(16)]

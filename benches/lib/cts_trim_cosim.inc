@@ -6,12 +6,14 @@
 + CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 HOT_RAW
 + HOT CODE0 CODE1 CODE2 CODE3 BUSY DONE
 
-* inputs against VSS, one threshold at mid-supply
+* inputs against VSS, one threshold at mid-supply: with in_low below in_high the bridge gives X
+* between them, and Icarus counts both 0->X and X->1 as a posedge, so each CLK rise clocked the
+* logic twice (doc/notes/cosim-double-edge.md)
 ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TRIM_START VSS) %vd(CODE_LOAD VSS)
 + %vd(CODE_IN3 VSS) %vd(CODE_IN2 VSS) %vd(CODE_IN1 VSS) %vd(CODE_IN0 VSS)
 + %vd(HOT_RAW VSS)]
 + [d_clk d_rst_n d_start d_load d_ci3 d_ci2 d_ci1 d_ci0 d_hot_raw] cts_in
-.model cts_in adc_bridge (in_low={0.3*vdd} in_high={0.7*vdd}
+.model cts_in adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=1n fall_delay=1n)
 
 * port order of cts_trim.sv; a vector's first node is its MSB

@@ -2,7 +2,9 @@
 .include $ROOT/benches/lib/cts_trim_cosim.inc
 
 * MCU and test-floor pins, 1 kohm with 10 ns edges
-vrst rsts 0 pwl(0 0 0.5u 0 0.51u {vdd})
+* power-on reset: rst_n starts high and falls at 0.1 us, because the logic saw no reset when
+* rst_n was low from time 0 (doc/notes/cosim-reset-edge.md); released before the first CLK edge
+vrst rsts 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0 0.5u 0 0.51u {vdd})
 rrst rsts rst_n 1k
 vstart starts 0 {vdd*start}
 rstart starts trim_start 1k
