@@ -32,6 +32,10 @@ COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
+# Near the fold the loop collapses more slowly than one settle phase, so reset and sample read hot
+# about 6 C above the DC fold (tt and ff_hot, code 10 and 15). The guess only orders the runs.
+DC_TO_TRANSIENT = 6
+
 # the settle-phase operating point A, for DC sweeps that start cool (as in benches/trimsweep.sp)
 NODESET = ".nodeset v(xdut.vb)=0.5 v(xdut.vn)=0.2 v(xdut.xcore.x)=0.2 v(xdut.xcore.s)=0.02"
 
@@ -201,7 +205,8 @@ class Bench:
 
     def dc_guess(self, code, vdd=None, tag=""):
         """Where VCMP rises through half the supply in a DC temperature sweep of the macro held in its
-        settle phase (the trimsweep method), rounded up; 85 if the sweep finds no crossing."""
+        settle phase (the trimsweep method), rounded up, plus DC_TO_TRANSIENT; 85 if the sweep finds
+        no crossing."""
         supply = self.vdd if vdd is None else vdd
         bits = code_bits(code)
         control = (f"save v(xdut.vcmp)\ndc temp 40 120 0.25\n"
@@ -212,7 +217,7 @@ class Bench:
                                   control, ["crossing"], vdd=vdd)
         except SimulationError:
             return SOAK_C
-        return math.ceil(found["crossing"])
+        return math.ceil(found["crossing"]) + DC_TO_TRANSIENT
 
     def trip(self, code, vdd=None, tag=""):
         """The least temperature on the 1 C grid that reads hot after reset and sample, searched from
@@ -321,13 +326,16 @@ def main(argv):
     bench = Bench()
     try:
         BENCHES[argv[1]](bench)
+        failed = None
     except SimulationError as error:
-        print(f"macro.py {argv[1]}: {error}", file=sys.stderr)
-        return 1
+        failed = error
     print(f"runs = {bench.runs}")
     print(f"retries = {bench.retries}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    if failed:
+        print(f"macro.py {argv[1]}: {failed}", file=sys.stderr)
+        return 1
     return 0
 
 

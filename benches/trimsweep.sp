@@ -1,6 +1,7 @@
 Trip at every code, by DC temperature sweeps of the whole macro held in its settle phase
-* Each sweep starts on point A at 0 C and follows it up. The trip of a code is where VCMP, the
-* comparator output, rises through half the supply. The trip bench checks one code with reset and sample.
+* The first sweep starts on point A at 0 C and follows it up to 130 C; each later code, which trips higher,
+* sweeps 40 C from 10 C below the trip before it. The trip of a code is where VCMP, the comparator output, rises through half the supply.
+* The trip bench checks one code with reset and sample.
 .include ../benches/lib/macro.inc
 .include ../benches/lib/code.inc
 .param code0=0 code1=0 code2=0 code3=0
@@ -12,16 +13,23 @@ set num_threads=1
 save v(xdut.vcmp)
 let trips = vector(16)
 let code = 0
+let start = 0
+let stop = 130
 while code < 16
   alter vcs0 dc = ( code % 2 ) * vsup
   alter vcs1 dc = ( floor(code / 2) % 2 ) * vsup
   alter vcs2 dc = ( floor(code / 4) % 2 ) * vsup
   alter vcs3 dc = ( floor(code / 8) % 2 ) * vsup
-  dc temp 0 130 0.25
+  dc temp $&start $&stop 0.25
   let crossing = 999
   meas dc crossing when v(xdut.vcmp)=vhalf rise=1
   let trips[code] = crossing
   destroy dc1
+  * next start
+  if crossing < 999
+    let start = floor(crossing) - 10
+    let stop = start + 40
+  end
   let code = code + 1
 end
 let steps = vector(15)
