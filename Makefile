@@ -3,10 +3,15 @@
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON ?= python3
 
-.PHONY: all logic logic-test netlist trim bench-tests check clean
+.PHONY: all setup logic logic-test netlist trim bench-tests check plots clean
 
 all: logic netlist
+
+# Debian's packages for what is missing; ngspice, Icarus, signoff and the kit come with the machine
+setup:
+	sh scripts/setup.sh
 
 # cts_trim for d_cosim; ivlng loads it at run time
 logic: build/rtl/cts_trim.vvp
@@ -22,17 +27,29 @@ logic-test: rtl/cts_trim.sv rtl/tb/cts_trim_tb.sv
 
 # the core netlist is typed out by its script; fail if the committed one differs
 netlist:
-	python3 scripts/gen_core.py --check
+	$(PYTHON) scripts/gen_core.py --check
 
 # main job: the trim search at tt, the code it chose and the trimmed trip
-trim: logic
+trim: setup logic
 	$(SIGNOFF) sim signoff/cts.toml trip --corner tt --samples 0
 
 bench-tests:
-	python3 -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-check: logic logic-test netlist bench-tests
-	$(SIGNOFF) run signoff/cts.toml
+# the tests: own checks, the open items, then the whole sign-off and each bench's cost
+check: setup logic logic-test netlist bench-tests
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	@echo "== signoff run signoff/cts.toml"
+	mkdir -p build
+	$(SIGNOFF) run signoff/cts.toml 2>&1 | tee build/signoff.log
+	@echo "== runs and CPU time of each bench"
+	$(PYTHON) scripts/bench_cost.py build/signoff/cts
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# datasheet plots from committed run results; needs matplotlib
+plots:
+	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.csv doc/trim_span.png
 
 clean:
 	rm -rf build

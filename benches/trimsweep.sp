@@ -1,6 +1,8 @@
 Trip at every code, by DC temperature sweeps of the whole macro held in its settle phase
-* The first sweep starts on point A at 0 C and follows it up to 130 C; each later code, which trips higher,
-* sweeps 40 C from 10 C below the trip before it. The trip of a code is where VCMP, the comparator output, rises through half the supply.
+* Every sweep starts on point A at 0 C and follows it up, to 130 C for the first code and to 30 C above
+* the trip before it for each later code, which trips higher. A sweep that starts between the two
+* stable points can land on point B (no loop current) and never cross.
+* The trip of a code is where VCMP, the comparator output, rises through half the supply.
 * The trip bench checks one code with reset and sample.
 .include ../benches/lib/macro.inc
 .include ../benches/lib/code.inc
@@ -24,12 +26,14 @@ while code < 16
   let crossing = 999
   meas dc crossing when v(xdut.vcmp)=vhalf rise=1
   let trips[code] = crossing
-  destroy dc1
-  * next start
+  * next window, set before the plot that holds crossing is destroyed
   if crossing < 999
-    let start = floor(crossing) - 10
-    let stop = start + 40
+    let stop = floor(crossing) + 30
   end
+  if stop > 130
+    let stop = 130
+  end
+  destroy dc1
   let code = code + 1
 end
 let steps = vector(15)
