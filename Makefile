@@ -47,9 +47,10 @@ check: setup logic logic-test netlist bench-tests
 	$(PYTHON) scripts/bench_cost.py build/signoff/cts
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# datasheet plots from committed run results; needs matplotlib
+# the datasheet's trip-against-code plot from the trim sweep runs of the last `make check`
+# (build/signoff/cts); needs matplotlib
 plots:
-	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.csv doc/trim_span.png
+	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.png build/signoff/cts/spec/trimsweep/*/
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Whole-macro benches that need several transients: trip, trim, recovery, supply, loopfloor, power.
+"""Whole-macro benches that need several transients: trip, trim, recovery, supply, loopfloor, power,
+and the power-up before code_load.
 
 d_cosim runs its Icarus simulation once per ngspice process, so the trim search is one deck
 and every later run, with the code it found, is a deck of its own.
@@ -246,23 +247,10 @@ def bench_trip(bench):
 
 def bench_trim(bench):
     code = bench.search()
-    window = 2 * PERIOD_US
-    stop = 16 * window + 5
-    # each code from 5 us into its window; HOTR read after the window's second sample
-    sources = []
-    for bit in range(4):
-        points = ["0 0"]
-        for step in range(16):
-            level = f"{bench.vdd * ((step >> bit) & 1)}"
-            points.append(f"{step * window + 5}u {level}" if step else f"5u {level}")
-            points.append(f"{(step + 1) * window + 4.99}u {level}")
-        sources.append(f"vcs{bit} cs{bit} 0 pwl({' '.join(points)})")
-    control = "save v(hotr)\n" + f"option temp={SOAK_C}\ntran 100n {stop}u\n" + "".join(
-        f"meas tran hot{step} find v(hotr) at={(step + 1) * window + 4}u\n" for step in range(16))
-    (bench.folder / "sweep.inc").write_text("\n".join(sources) + "\n" + "".join(
-        f"xbc{bit} code{bit} cs{bit} vdd 0 sg13g2_buf_1\n" for bit in range(4)))
-    found = bench.simulate("sweep", {"include": ["macro", bench.folder / "sweep.inc"]}, control, [f"hot{step}" for step in range(16)])
-    hot = [found[f"hot{step}"] > bench.vdd / 2 for step in range(16)]
+    # the exhaustive sweep: each code on its own deck, two periods of reset and sample at the soak,
+    # read after the second sample like a trial of the search (one deck of all sixteen codes ran
+    # past the 30-minute limit on its timestep retries at tt)
+    hot = [bench.static(f"code{each}", each, SOAK_C)["hot"] for each in range(16)]
     swept = exhaustive_code(hot)
     print(f"code = {code}")
     print(f"swept_code = {swept}")
@@ -315,8 +303,26 @@ def bench_power(bench):
     print(f"iavg_ua = {-found['q_analog'] / 1000e-6 * 1e6:.4f}")
 
 
+def bench_powerup(bench):
+    """Power-up with no stored code yet: rst_n, then four periods with code_load and trim_start low.
+    HOT must stay low, so that the MCU runs and can load its code (design review, case C1)."""
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    stop = 4 * PERIOD_US + 5
+    control = ("save v(hot) v(code0) v(code1) v(code2) v(code3)\n"
+               f"option temp={temp}\ntran STEP {stop}u\n"
+               f"meas tran hot_max max v(hot) from=1u to={stop}u\n" +
+               "".join(f"meas tran line{bit} find v(code{bit}) at={stop - 1}u\n" for bit in range(4)))
+    found = bench.simulate("powerup", {"include": ["macro", "logic"], "start": 0, "load": 0,
+                                       "cin0": 0, "cin1": 0, "cin2": 0, "cin3": 0},
+                           control, ["hot_max"] + [f"line{bit}" for bit in range(4)])
+    print(f"code = {code_from_levels([found[f'line{bit}'] for bit in range(4)], bench.vdd)}")
+    print(f"hot_max_v = {found['hot_max']:.3f}")
+    print(f"hot_high = {1 if found['hot_max'] > bench.vdd / 2 else 0}")
+
+
 BENCHES = {"trip": bench_trip, "trim": bench_trim, "recovery": bench_recovery, "supply": bench_supply,
-           "loopfloor": bench_loopfloor, "power": bench_power}
+           "loopfloor": bench_loopfloor, "power": bench_power,
+           "powerup": bench_powerup}
 
 
 def main(argv):

@@ -1,39 +1,75 @@
-Trip at every code, by DC temperature sweeps of the whole macro held in its settle phase
-* Every sweep starts on point A at 0 C and follows it up, to 130 C for the first code and to 30 C above
-* the trip before it for each later code, which trips higher. A sweep that starts between the two
-* stable points can land on point B (no loop current) and never cross.
-* The trip of a code is where VCMP, the comparator output, rises through half the supply.
+Trip at every code, by DC solutions of the whole macro held in its settle phase
+* The core has two stable points below its trip, A (loop current) and B (none), and a DC solve
+* from scratch lands on either. Each temperature is therefore solved with a 200 nA kick into VB,
+* which leaves only point A, and the kick is then swept to zero: the loop stays on A below the
+* trip and falls to B above it. The trip of a code is the least temperature where VCMP, the
+* comparator output, then reads above half the supply, found by bisection on [-40, 150] C to
+* 190/2^11 C. A code that reads hot at -40 C (a false trip at the cold end of the range) or cool
+* at 150 C has no trip in the range; it leaves the span and step figures unprinted, so their rows
+* fail.
 * The trip bench checks one code with reset and sample.
 .include ../benches/lib/macro.inc
 .include ../benches/lib/code.inc
 .param code0=0 code1=0 code2=0 code3=0
 .csparam vhalf={vdd/2}
 .csparam vsup={vdd}
-.nodeset v(xdut.vb)=0.5 v(xdut.vn)=0.2 v(xdut.xcore.x)=0.2 v(xdut.xcore.s)=0.02
+* the kick, a test fixture outside the cells
+ikick vdd xdut.vb dc 0
 .control
 set num_threads=1
 save v(xdut.vcmp)
 let trips = vector(16)
 let code = 0
-let start = 0
-let stop = 130
 while code < 16
   alter vcs0 dc = ( code % 2 ) * vsup
   alter vcs1 dc = ( floor(code / 2) % 2 ) * vsup
   alter vcs2 dc = ( floor(code / 4) % 2 ) * vsup
   alter vcs3 dc = ( floor(code / 8) % 2 ) * vsup
-  dc temp $&start $&stop 0.25
-  let crossing = 999
-  meas dc crossing when v(xdut.vcmp)=vhalf rise=1
-  let trips[code] = crossing
-  * next window, set before the plot that holds crossing is destroyed
-  if crossing < 999
-    let stop = floor(crossing) + 30
+  let low = -40
+  let high = 150
+  let trial = 0
+  let bad = 0
+  * trial 0 checks that -40 C reads cool, trial 1 that 150 C reads hot, then bisection
+  while trial < 13
+    let temp_c = ( low + high ) / 2
+    if trial = 0
+      let temp_c = low
+    end
+    if trial = 1
+      let temp_c = high
+    end
+    option temp=$&temp_c
+    dc ikick 200n 0 -20n
+    let vend = v(xdut.vcmp)[10]
+    set vlast = "$&vend"
+    destroy all
+    let reads_hot = 0
+    if $vlast > vhalf
+      let reads_hot = 1
+    end
+    if trial = 0
+      if reads_hot = 1
+        let bad = 1
+      end
+    end
+    if trial = 1
+      if reads_hot = 0
+        let bad = 1
+      end
+    end
+    if trial > 1
+      if reads_hot = 1
+        let high = temp_c
+      else
+        let low = temp_c
+      end
+    end
+    let trial = trial + 1
   end
-  if stop > 130
-    let stop = 130
+  let trips[code] = high
+  if bad = 1
+    let trips[code] = 999
   end
-  destroy dc1
   let code = code + 1
 end
 let steps = vector(15)
@@ -42,14 +78,27 @@ while index < 15
   let steps[index] = trips[index + 1] - trips[index]
   let index = index + 1
 end
-let max_step_c = vecmax(abs(steps))
-let min_step_c = vecmin(steps)
-let low_code_c = vecmin(trips)
-let high_code_c = vecmax(trips)
-let mid_code_c = trips[8]
-let code0_c = trips[0]
-let code15_c = trips[15]
-print max_step_c min_step_c low_code_c high_code_c mid_code_c code0_c code15_c
+let missing_codes = 0
+let index = 0
+while index < 16
+  if trips[index] > 998
+    let missing_codes = missing_codes + 1
+  end
+  let index = index + 1
+end
+print missing_codes
 print trips
+if missing_codes > 0
+  echo every code must cross for the span figures; they are left out
+else
+  let max_step_c = vecmax(abs(steps))
+  let min_step_c = vecmin(steps)
+  let low_code_c = vecmin(trips)
+  let high_code_c = vecmax(trips)
+  let mid_code_c = trips[8]
+  let code0_c = trips[0]
+  let code15_c = trips[15]
+  print max_step_c min_step_c low_code_c high_code_c mid_code_c code0_c code15_c
+end
 .endc
 .end

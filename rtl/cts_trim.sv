@@ -68,10 +68,21 @@ module cts_trim (
     end
   end
 
-  // held low through the search and while the floor holds trim_start
+  // HOTR is first valid at the third edge after reset: the sample after the
+  // first edge may still see the bias reference starting, and VHOLD starts at
+  // either level
+  logic [1:0] warm;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)            warm <= 2'd0;
+    else if (warm != 2'd2) warm <= warm + 2'd1;
+  end
+
+  // held low after reset until HOTR is valid, through the search and while
+  // the floor holds trim_start
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) hot <= 1'b0;
-    else        hot <= hot_raw & ~busy & ~start_s;
+    else        hot <= hot_raw & (warm == 2'd2) & ~busy & ~start_s;
   end
 
 endmodule

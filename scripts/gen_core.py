@@ -4,9 +4,13 @@
 import sys
 from pathlib import Path
 
+# The sizes of the first cut. doc/notes/trim-span.md gives the trip of codes 0, 8 and 15 at ss, tt
+# and ff for each setting tried: M7's length sets most of the corner spread, K (M6_DEVICES against
+# BASE_UNITS) and M3's width set the level, and each is passed as NAME=VALUE to this script.
 BASE_UNITS = 28
 UNIT_SERIES = 3
 UNIT_WIDTH = "0.5u"
+UNIT_LENGTH = "10u"
 M6_DEVICES = 9
 M6_FINGERS = 10
 M3_WIDTH = "1.5u"
@@ -18,7 +22,7 @@ M7_STRINGS = 4
 
 def stack(name, drain, gate, source, width, fingers=""):
     nodes = [drain] + [f"{name}_{index}" for index in range(1, UNIT_SERIES)] + [source]
-    return [f"x{name}{'abcde'[index]} {nodes[index]} {gate} {nodes[index + 1]} VSS sg13_lv_nmos w={width} l=10u{fingers}"
+    return [f"x{name}{'abcde'[index]} {nodes[index]} {gate} {nodes[index + 1]} VSS sg13_lv_nmos w={width} l={UNIT_LENGTH}{fingers}"
             for index in range(UNIT_SERIES)]
 
 
@@ -38,7 +42,7 @@ def netlist():
     lines += [f"xm1_{i} VB vp VDDA VDDA sg13_lv_pmos w=1u l=4u" for i in range(3)]
     lines += ["",
               "* cascodes",
-              f"xm3 VB VB VN VSS sg13_lv_nmos w={M3_WIDTH} l=10u   $ VB = VGS3 + VGS5; its width places the trip window",
+              f"xm3 VB VB VN VSS sg13_lv_nmos w={M3_WIDTH} l=10u   $ VB = VGS3 + VGS5; narrower lifts the trip, and the spread with it",
               "xm4 vp VB x VSS sg13_lv_nmos w=2u l=10u   $ keeps M6 saturated",
               "",
               f"* M5: {BASE_UNITS} base units and the binary array; a unit is three 0.5u/10u in series",
@@ -63,13 +67,15 @@ def netlist():
         lines.append(f"xinp{bit} codeb{bit} CODE{bit} VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u")
         lines.append(f"xinn{bit} codeb{bit} CODE{bit} VSS VSS sg13_lv_nmos w=0.5u l=0.13u")
     lines += ["", f"* M6: {M6_DEVICES * M6_FINGERS} units in fingered stacks, K about {M6_DEVICES * M6_FINGERS / (BASE_UNITS + 7.5):.1f} at the middle code",
-              "* The same unit as M5, since any threshold difference between the two adds to VS (Eq. 3)."]
+              "* The same unit as M5, since any threshold difference between the two adds to VS (Eq. 3).",
+              "* K places the trip window at 85 C; it also sets the loop current (doc/notes/power-core-current.md)."]
     for index in range(M6_DEVICES):
-        lines += stack(f"m6_{index}", "x", "VN", "s", f"{0.5 * M6_FINGERS:g}u", f" ng={M6_FINGERS}")
+        lines += stack(f"m6_{index}", "x", "VN", "s", f"{float(UNIT_WIDTH[:-1]) * M6_FINGERS:g}u", f" ng={M6_FINGERS}")
     lines += ["",
               f"* M7: MOS resistor, {M7_STRINGS} strings of {M7_SERIES} {M7_WIDTH}/{M7_LENGTH}",
               "* Narrow and short, M7 takes the larger process shift of a small device, which cancels the",
-              "* shift of the M3 and M5 pair in the trip. Several strings average its mismatch."]
+              "* shift of the M3 and M5 pair in the trip. Several strings average its mismatch. A shorter",
+              "* length cancels more of the spread but needs a larger K and loop current (trim-span.md)."]
     for string in range(M7_STRINGS):
         nodes = ["s"] + [f"m7_{string}_{index}" for index in range(1, M7_SERIES)] + ["VSS"]
         for index in range(M7_SERIES):

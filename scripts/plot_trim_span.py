@@ -42,19 +42,22 @@ def main(argv):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    sample_label = "mismatch samples"
     for folder in argv[2:]:
         trips = read_trips(Path(folder) / "run.log")
         codes = [code for code, trip in enumerate(trips) if trip < NOT_FOUND]
         name = Path(folder).name.replace("_vdd_1.2", "")
-        sample = name.startswith("tt_sample")
+        sample = "_sample_" in name
         axes.plot(codes, [trips[code] for code in codes],
                   color="0.6" if sample else None, linewidth=0.8 if sample else 1.6,
                   marker=None if sample else "o", markersize=3,
-                  label=None if sample else name)
-    axes.axhspan(80, 90, color="tab:green", alpha=0.12, label="80 to 90 C")
-    axes.axhline(85, color="tab:green", linewidth=0.8)
+                  label=(sample_label if sample else name))
+        if sample:
+            sample_label = None
+    axes.axhspan(80, 90, color="gold", alpha=0.2, label="80 to 90 C")
+    axes.axhline(85, color="goldenrod", linewidth=0.8)
     axes.set_xlabel("code")
-    axes.set_ylabel("trip (C), DC sweep")
+    axes.set_ylabel("trip (C), DC solve")
     axes.set_xticks(range(0, 16, 3))
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)

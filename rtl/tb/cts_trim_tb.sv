@@ -56,7 +56,7 @@ module cts_trim_tb;
   endtask
 
   // ---- monitors ----
-  int   hi_edges = 0, lo_edges = 0;
+  int   hi_edges = 0, lo_edges = 0, run_edges = 0;
   logic hr_edge, busy_edge;
   bit   checking = 1'b0;
 
@@ -65,6 +65,8 @@ module cts_trim_tb;
     busy_edge = busy;
     if (trim_start) begin hi_edges++; lo_edges = 0; end
     else            begin lo_edges++; hi_edges = 0; end
+    if (rst_n === 1'b1) run_edges++;
+    else                run_edges = 0;
     #T_MON;
     if (checking) begin
       // reduction, as Icarus 13 misreads $isunknown of a concatenation
@@ -72,7 +74,8 @@ module cts_trim_tb;
       if (busy && hot) fail("HOT high while busy");
       if (busy && done) fail("busy and done together");
       if (hi_edges >= 3 && hot) fail("HOT high while trim_start held");
-      if (lo_edges >= 3 && !busy_edge && rst_n && hot !== hr_edge)
+      if (run_edges <= 2 && hot) fail("HOT high before HOTR is valid");
+      if (lo_edges >= 3 && run_edges >= 3 && !busy_edge && rst_n && hot !== hr_edge)
         fail("HOT does not follow hot_raw");
     end
   end
@@ -220,6 +223,21 @@ module cts_trim_tb;
     checking = 1'b1;
     edges(4);
     if (code !== 4'b1111 || busy || done) fail("state after second reset");
+
+    // ---- power-up on a hot die: HOT waits for a valid HOTR ----
+    #(T_CLK / 4) rst_n = 1'b0;
+    checking = 1'b0;
+    temp = 120.0;                      // every code reads hot
+    edges(2);
+    #(T_CLK / 4) rst_n = 1'b1;
+    checking = 1'b1;
+    edges(1);
+    if (hot) fail("hot die: HOT high at the first edge after reset");
+    edges(1);
+    if (hot) fail("hot die: HOT high at the second edge after reset");
+    edges(1);
+    if (!hot) fail("hot die: HOT low at the third edge after reset");
+    temp = 85.0;
 
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "cts_trim_tb failed");

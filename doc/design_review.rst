@@ -1,0 +1,138 @@
+=============
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading the requirements and the plan and
+working concrete cases through them. Each finding below was fixed in the plan. The tables give,
+for each, the failing case, its severity, the fix, the test or run that covers it and its latest
+result. "Not run yet" means exactly that.
+
+Latest figures are from the dev runs of 2026-12-25 named in the README's table of results
+(``signoff sim signoff/cts.toml BENCH --corner C --samples 0`` on the schematic), at the typical
+corner unless a corner is named, and from ``make logic-test`` for the trim logic.
+
+Findings on the plan
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest result
+   * - R1
+     - Two inversions in the output chain: HOT high when cool, so the search reads every trial
+       inverted and returns an end code
+     - High
+     - Three inversions (current-source inverter, current-limited inverter, sg13g2_inv_1): HOTR
+       is high when hot
+     - trip bench (cool one degree below the trip, hot at it); logic testbench with a
+       behavioural chip that reads hot above its trip
+     - trip 85 C (tt), 84 C (ss_cold), 72 C (ff_hot, pending); logic testbench 0 failures
+   * - R2
+     - Sampling VB onto a hold capacitor shares charge with VB and pushes it below point B, so
+       the macro stays hot below its trip
+     - High
+     - Compare, then sample: the comparator reads VB and only its output VCMP is sampled onto Ch
+     - recovery bench (VB at 0 V and VHOLD at the hot level, 70 C); hysteresis run of the trip
+       bench (one degree below the trip, starting hot)
+     - recovery 101.12 us (tt), 101.19 us (ss_cold), 101.15 us (ff_hot); hysteresis run reads
+       cool at all three corners
+   * - R3
+     - The trim span cannot cover a 25 to 45 C process spread
+     - High
+     - Measure the spread first and choose the array from the curves
+     - trimsweep at three corners and 8 samples; doc/notes/trim-span.md
+     - Not met: the middle code trips at 89.0 C (ss_cold), 74.7 C (tt) and 47.2 C (ff_hot), a
+       spread of 42 C, and the highest code at ff_hot trips at 65.9 C (trim_span_high
+       pending); mid-code sigma over 8 samples 3.88 C; the settings tried are in
+       doc/notes/trim-span.md
+   * - R4
+     - The carry step's mismatch pushes a 2.8 C nominal step past 3 C
+     - Medium
+     - Nominal largest step 2.5 C; units sized for the carry step
+     - trimsweep over 8 samples (trim_step_mismatch)
+     - Largest step 2.13 C (tt), 2.50 C (ss_cold), 2.78 C (ff_hot); over 8 samples at tt up to
+       2.97 C (met), but the carry step (code 7 to 8) falls to -0.5 C in one sample: the code
+       is not monotonic there in every chip; units not yet sized for it
+   * - R5
+     - Returning the smallest code that reads cool puts the trimmed trip in (85, 88] C
+     - Medium
+     - Return the code with the highest trip still reading hot
+     - trim bench (search against an exhaustive sweep with the same rule), trip bench, logic
+       testbench
+     - code error 0 at tt (code 10), ss_cold (code 3) and ff_hot (code 15); trimmed trip 82 to
+       86 C over 8 samples at tt
+   * - R6
+     - The 2 us delay ramp drives kit gates, whose crowbar current costs 0.15 to 0.3 uA
+     - Medium
+     - The ramp drives only a detector starved by a 30 nA mirror
+     - power bench; phases bench (charge per period)
+     - phases bench at tt: 4.88 pC a period in all, about 4.3 pC of it the reset current;
+       power 0.6506 uA at tt (pending, the core's loop current)
+   * - R7
+     - HOT resets the MCU during the trim at the 85 C soak
+     - High
+     - HOT comes from cts_trim and is held low while busy; rst_n is the power-on reset
+     - logic testbench (HOT low while busy); the search run of every macro bench fails if HOT
+       is high at its end
+     - logic testbench 0 failures
+   * - R8
+     - The floor bench reads 0 nA in the output branches at 105 C, since the macro is hot there
+     - Medium
+     - Drive each stage's input to where its branch conducts
+     - floor bench
+     - least branch 27.4 nA (tt), 23.0 nA (ss_cold), 33.4 nA (ff_hot)
+   * - R9
+     - The first trial count needs 2 to 5 core-hours
+     - Medium
+     - Trial counts per bench; the trim sweep solves each code's trip by DC bisection
+     - CI log: run count and CPU time of each bench (scripts/bench_cost.py)
+     - see the CI log
+
+Cases from a second reading of the plan
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest result
+   * - C1
+     - The code after rst_n is undefined; a low-trip code at power-up with the die at 75 C holds
+       the MCU in reset, so it never loads its code
+     - High
+     - rst_n sets code 15, the highest trip. HOT also stays low until the third CLK edge after
+       reset, when HOTR first holds a sample taken with the bias settled: the first powerup run
+       showed one 100 us HOT pulse from VHOLD's start level
+     - logic testbench (code 15 after reset; HOT low at the first two edges on a hot die);
+       project row powerup_75c, powerup bench at every corner
+     - powerup_75c met at tt and ss_cold; missed at ff_hot, where code 15 trips at 72 C
+       (pending with trim_span_high)
+   * - C2
+     - The search ends with a code that reads hot at the 85 C soak, so HOT resets the MCU before
+       it stores the code
+     - High
+     - HOT is also held low while trim_start is high; the test floor releases trim_start only
+       after storing the code (trim procedure in doc/datasheet.md)
+     - logic testbench (HOT held after done while trim_start is high, follows HOTR after
+       release)
+     - logic testbench 0 failures
+   * - C3
+     - The span rows test corners without mismatch and mismatch only at tt, so an ff chip 3 sigma
+       low has no code in the window
+     - Medium
+     - At every corner, the highest-code trip minus 3 sigma of the measured mismatch at least
+       85 C, and the lowest-code trip plus 3 sigma at most 85 C
+     - Not built as a row yet (pending, span_3sigma); the trim sweep's corner and sample
+       figures give its inputs
+     - ff_hot misses it already without mismatch (highest code 65.9 C)

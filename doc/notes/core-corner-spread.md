@@ -4,4 +4,4 @@
 
 **Cause.** In the trip condition (Eq. 9 with Eq. 5) the threshold enters as VTH3 + VTH5 - VTH7. With every device of similar geometry the shifts add to one whole threshold shift.
 
-**Fix.** The kit's narrow-width threshold parameters move more between corners than the long-channel ones. M7 is now made of minimum-width (0.15u) strings and M3, M5 and M6 of wide or 0.5u units, so the larger shift of M7 cancels most of the shift of M3 plus M5. A DC sweep of the core alone (scratch runs, not committed) gave trips within 2 to 5 C of each other at tt, ss and ff with that choice. The trip now depends on this cancellation, so M7's width and the unit width of M5 must not be changed one without the other.
+**Fix, in part.** The kit's narrow-width threshold parameters move more between corners than the long-channel ones. M7 is now made of minimum-width (0.15u) strings and M3, M5 and M6 of wide or 0.5u units, so the larger shift of M7 cancels part of the shift of M3 plus M5. An early scratch DC sweep of the core alone seemed to put the corners within a few C of each other; that sweep is not to be trusted, as DC sweeps of this core can settle on point B (doc/notes/trimsweep-bistable.md). The whole macro measured by the trim sweep still spreads 41.8 C at the middle code (ss_cold 89.0 C, ff_hot 47.2 C), which keeps trim_span_high and the trimmed trip at ff_hot pending. doc/notes/trim-span.md gives the curves and the settings tried since: M7's length is the main lever, and a short M7 cuts the spread to 4 to 25 C at the cost of the window's level, the loop current and the collapse time.

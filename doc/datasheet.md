@@ -1,0 +1,58 @@
+# Over-temperature trip macro: datasheet
+
+IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V, -40 to 105 C. Figures are from schematic simulation only (no layout yet); each names its run. Open items are in signoff/pending and in the README's table of results.
+
+## Function
+
+The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its operating point A and collapses to zero current (point B). Every CLK period (10 kHz) a current-limited reset lifts the loop, a current-source inverter reads VB through the settle phase, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge; a current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA | supply | Analog supply, 1.08 to 1.32 V; the power figure is measured on it alone |
+| VDD | supply | Logic supply (cts_trim, code buffers, the kit inverter), same level as VDDA |
+| VSS | ground | |
+| CLK | in | 10 kHz, 50% duty. Each period: sample at the rising edge (about 2 us), reset to the falling edge, settle while low |
+| rst_n | in | Power-on reset, asynchronous, active low. Sets CODE to 1111 (the highest trip), clears BUSY and DONE, holds HOT low |
+| trim_start | in | Raised by the test floor to start the search; HOT stays low while it is high |
+| code_load | in | Level: while high and the search is idle, code_in is written into the code register at each CLK edge; hold it for two periods |
+| code_in[3:0] | in | Stored code from the MCU's non-volatile memory |
+| HOT | out | High when the die is above the trip. Low while BUSY or trim_start is high, and for the first two CLK edges after rst_n, until HOTR holds a valid sample |
+| CODE[3:0] | out | The code applied to the core; read by the test floor after DONE |
+| BUSY | out | High during the search (eight periods) |
+| DONE | out | High from the end of a search until the next search or rst_n |
+
+## Main characteristics
+
+Dev runs `signoff sim signoff/cts.toml BENCH --corner C --samples 0` of 2026-12-25, schematic, at 1.2 V unless stated.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Trimmed trip (reset and sample, 1 C grid), code chosen | 85 C, code 10 | 84 C, code 3 | 72 C, code 15 (missed) | 80 to 90 C |
+| HOT held up to | 105 C | 105 C | 105 C | at least 105 C |
+| Trip, code 0 to code 15 (trim sweep, DC fold) | 57.9 to 89.2 C | 71.0 to 105.7 C | 25.9 to 65.9 C | code 15 at least 85 C, code 0 at most 85 C |
+| Largest step between codes | 2.13 C | 2.50 C | 2.78 C | at most 3 C |
+| Trip shift, 1.08 V to 1.32 V | 2 C | 0 C | 5 C (missed) | at most 3 C |
+| Reads cool after start with VB at 0 V, 70 C | 101.12 us | 101.19 us | 101.15 us | at most 200 us |
+| Average VDDA current, 27 C | 0.6506 uA (missed) | | | at most 0.6 uA (tt only) |
+| Bias settled after a supply ramp from zero | 5.33 us | 7.40 us | 2.18 us | at most 100 us |
+
+doc/trim_span.png: trip against code at the three corners and over 8 mismatch samples at tt (trim sweep, DC fold; reset and sample read about 6 C higher), drawn by `scripts/plot_trim_span.py` from the dev runs `signoff sim signoff/cts.toml trimsweep --corner C --samples 0` and `--corner tt --samples 8` of 2026-12-25. Over the 8 samples the trimmed trip (trip bench) lies between 82 and 86 C.
+
+![Trip against code](trim_span.png)
+
+## Trim procedure on the test floor
+
+1. Power up with rst_n low, then release it. The code register holds 1111, the highest trip, and HOT stays low for the first two CLK edges, so a warm die does not hold the MCU in reset before the macro has a valid sample.
+2. Soak the die at 85 C with CLK running at 10 kHz.
+3. Raise trim_start and hold it. The search starts on the third CLK edge after it, raises BUSY, and tries one bit every two periods. HOT stays low while BUSY is high and while trim_start is high.
+4. Wait for DONE (ten periods after trim_start). Read CODE[3:0] and store it in the MCU's non-volatile memory.
+5. Release trim_start only after the code is stored. HOT then follows the macro.
+6. At every later power-up, after rst_n, drive code_in with the stored code and hold code_load high for two periods.
+
+The search keeps, bit by bit from the top, each bit whose trial still reads hot at the soak: it returns the code with the highest trip that reads hot at 85 C, so the trimmed trip lies one step or less below 85 C. Where no code reads hot it returns 0, and where every code does, 15.
+
+## Not yet characterised
+
+The extracted layout (no layout yet), the real-number model and its yield, the logic's routed timing, and the trip over mismatch at the other corners. See signoff/pending.

@@ -1,0 +1,7 @@
+# Trim sweep: DC sweeps landed on point B and lost codes
+
+**Failure.** The trim sweep first found each code's trip with a DC temperature sweep from a `.nodeset` near point A, stopping where VCMP rose through half the supply. Its later codes' windows were never applied ("vector crossing is not available": the window was computed after `destroy dc1`, and `crossing` belonged to that plot). With the window fixed and every sweep started at 0 C, codes 1 and 2 still had no crossing at ss_cold (dev run of 2026-12-25, old core), and code 1 none at ff_hot when a sweep started at 15 C. A debug deck of the same macro at ss showed VB at 0.01 to 0.17 V from -40 C up, with VCMP at the hot level: the solve had settled on point B.
+
+**Cause.** Below its trip the core has two stable DC points, A (loop current) and B (none). A DC solve from scratch lands on either, and which one changed with the code, the start temperature and even the list of saved vectors; a `.nodeset` on VB, VN, x and s did not steer it. In the product the periodic reset lifts the loop to A; a DC sweep has no reset.
+
+**Fix.** benches/trimsweep.sp solves each temperature with a 200 nA current source into VB (a test fixture outside the cells), which leaves point A as the only solution, then sweeps that source to zero in the same DC analysis: the loop stays on A below the trip and falls to B above it. The trip of each code is found by bisection on [-40, 150] C to 190/2^11 C, and a code that reads hot at -40 C or cool at 150 C leaves the span and step figures unprinted, so their rows fail rather than judge a placeholder. Every variable the loop keeps is made in the const plot, and the one value read from each DC plot goes through a shell variable before the plot is destroyed.
