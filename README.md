@@ -20,7 +20,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-Schematic only: there is no layout yet, and no figure below comes from the model. Each figure is from a dev run of 2026-12-25, `signoff sim signoff/cts.toml BENCH --corner C --samples 0` (or `--samples 8` at tt for the mismatch rows), named in the last column; `make check` runs them all again in `signoff run`. Met or pending is the verdict of that run against the locked limit; pending rows stand in signoff/pending with their reason.
+Schematic only: there is no layout yet, and no figure below comes from the model. Each figure is from a dev run of 2026-12-25, `signoff sim signoff/cts.toml BENCH --corner C --samples 0` (or `--samples 8` at tt for the mismatch rows), named in the last column; `make check` runs them all again in `signoff run`. Met or pending is the verdict of that run against the locked limit; pending rows stand in signoff/pending with their reason. `.ci/run` on a clean clone of commit 036ba85 (2026-12-25, 17 minutes of `signoff run` on 8 cores, SIGNOFF OPEN) gave the same figures in build/signoff/cts/spec/values.csv.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status | Run (BENCH) |
 |---|---|---|---|---|---|---|---|

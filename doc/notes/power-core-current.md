@@ -6,4 +6,6 @@
 
 **Attempt 1 (rejected).** M5, M6 and M7 scaled together (scripts/gen_core.py with UNIT_SERIES=4, M7_LENGTH=8u, M3_WIDTH=1.125u) to cut the loop current by about a quarter at the same trip. At ff_hot its VB at point A was only 0.12 to 0.2 V below about 17 C, so the current-source inverter read VB as hot at cold temperatures: HOT high from -40 to 17 C at code 0. The main core keeps VB at 0.48 V (code 0) and 0.58 V (code 15) at -40 C, ff. Its power figure was not obtained; the variant was dropped on the cold false trip.
 
-**Next.** Fewer mirror units with the same ratio (M1 and M2 from three units to two, with M4 and the array rescaled), or a lower reset current; each moves the trip and must be judged against the span rows first.
+**Attempt 2 (rejected).** Narrower units (M5 and M6 at 0.25u, M7 two strings of twelve 0.15u/1u, 22 M6 devices, 24 base units) drew 0.35 uA in the settle phase at 27 C, tt, code 8, against 0.40 uA for the first cut (debug DC solves, 2026-12-25), but its window fell to 43 to 71 C at tt and its corner spread rose to 31 C (doc/notes/trim-span.md). The settings there that meet both span rows at all three corners by DC draw about 1.0 uA in the same measure.
+
+**Next.** A lower reset current, or a core that runs only through reset, settle and sample: the loop must be alive for the 50 us settle phase, but not necessarily through the whole reset half-period. Each moves the trip and must be judged against the span rows first.
