@@ -37,8 +37,13 @@ INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 # about 6 C above the DC fold (tt and ff_hot, code 10 and 15). The guess only orders the runs.
 DC_TO_TRANSIENT = 6
 
-# the settle-phase operating point A, for DC sweeps that start cool (as in benches/trimsweep.sp)
-NODESET = ".nodeset v(xdut.vb)=0.5 v(xdut.vn)=0.2 v(xdut.xcore.x)=0.2 v(xdut.xcore.s)=0.02"
+# Where the transient trip search runs; it fails if the macro reads hot at the bottom or cool at
+# the top, so the range only has to hold every trip that a bench should report.
+TRIP_LOW, TRIP_HIGH = 50, 110
+
+# The DC guess holds the macro in its settle phase with this kick into VB, which leaves only point A,
+# and sweeps it to zero, as benches/trimsweep.sp does (doc/notes/trimsweep-bistable.md).
+KICK = "ikick vdd xdut.vb dc 0"
 
 
 class SimulationError(RuntimeError):
@@ -85,7 +90,7 @@ def trip_by_bisection(reads_hot, low, high):
     """Least temperature on the 1 C grid in (low, high] that reads hot, with low cool and high hot assumed.
 
     The assumption is not tested here: a macro that is hot at low returns low + 1, and one that is
-    cool at high returns high, both outside any bound that these benches judge against.
+    cool at high returns high. trip_in_range tests it.
     """
     while high - low > 1:
         middle = (low + high) // 2
@@ -125,6 +130,25 @@ def trip_near(reads_hot, guess, low, high):
         if hot(above):
             return trip_by_bisection(hot, bottom, above)
         bottom, step = above, 2 * step
+
+
+def trip_in_range(reads_hot, guess, low, high):
+    """trip_near's answer, with the two bounds it assumes tested: a macro that reads hot at low or
+    cool at high has no trip in (low, high], and the bench fails rather than print a bound as a trip.
+    Each temperature is simulated once."""
+    answers = {}
+
+    def hot(temp):
+        if temp not in answers:
+            answers[temp] = reads_hot(temp)
+        return answers[temp]
+
+    trip = trip_near(hot, guess, low, high)
+    if trip == low + 1 and hot(low):
+        raise SimulationError(f"reads hot at {low} C, the bottom of the trip search")
+    if trip == high and not hot(high):
+        raise SimulationError(f"reads cool at {high} C, the top of the trip search")
+    return trip
 
 
 def exhaustive_code(hot_by_code):
@@ -205,26 +229,31 @@ class Bench:
         return found
 
     def dc_guess(self, code, vdd=None, tag=""):
-        """Where VCMP rises through half the supply in a DC temperature sweep of the macro held in its
-        settle phase (the trimsweep method), rounded up, plus DC_TO_TRANSIENT; 85 if the sweep finds
-        no crossing."""
+        """The DC fold of a code by the trim sweep's method (kick into VB swept to zero, bisection on
+        [40, 120] C to 0.3 C), rounded up, plus DC_TO_TRANSIENT; the soak temperature if that deck
+        fails. It only orders the transient runs."""
         supply = self.vdd if vdd is None else vdd
         bits = code_bits(code)
-        control = (f"save v(xdut.vcmp)\ndc temp 40 120 0.25\n"
-                   f"meas dc crossing when v(xdut.vcmp)={supply / 2} rise=1")
+        control = ("save v(xdut.vcmp)\nlet low = 40\nlet high = 120\nlet trial = 0\n"
+                   "while trial < 8\n  let temp_c = ( low + high ) / 2\n  option temp=$&temp_c\n"
+                   "  dc ikick 200n 0 -20n\n  let vend = v(xdut.vcmp)[10]\n  set vlast = \"$&vend\"\n"
+                   "  destroy all\n"
+                   f"  if $vlast > {supply / 2}\n    let high = temp_c\n  else\n    let low = temp_c\n  end\n"
+                   "  let trial = trial + 1\nend\nprint high")
         try:
-            found = self.simulate(f"guess{tag}", {"include": ["macro", "code"], "initial": NODESET,
+            found = self.simulate(f"guess{tag}", {"include": ["macro", "code"], "initial": KICK,
                                                   **{f"code{bit}": bits[bit] for bit in range(4)}},
-                                  control, ["crossing"], vdd=vdd)
+                                  control, ["high"], vdd=vdd)
         except SimulationError:
             return SOAK_C
-        return math.ceil(found["crossing"]) + DC_TO_TRANSIENT
+        return math.ceil(found["high"]) + DC_TO_TRANSIENT
 
     def trip(self, code, vdd=None, tag=""):
         """The least temperature on the 1 C grid that reads hot after reset and sample, searched from
         the DC guess by transients; the guess only orders the runs, the transients decide."""
         guess = self.dc_guess(code, vdd=vdd, tag=tag)
-        return trip_near(lambda temp: self.static(f"trip{tag}_{temp}", code, temp, vdd=vdd)["hot"], guess, 70, 100)
+        return trip_in_range(lambda temp: self.static(f"trip{tag}_{temp}", code, temp, vdd=vdd)["hot"],
+                             guess, TRIP_LOW, TRIP_HIGH)
 
 
 def bench_trip(bench):

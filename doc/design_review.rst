@@ -72,8 +72,9 @@ Findings on the plan
      - Medium
      - The ramp drives only a detector starved by a 30 nA mirror
      - power bench; phases bench (charge per period)
-     - phases bench at tt: 4.88 pC a period in all, about 4.3 pC of it the reset current;
-       power 0.6506 uA at tt (pending, the core's loop current)
+     - power 0.6506 uA at tt (pending, the core's loop current); the phases bench
+       (benches/phases.sp, not in signoff/cts.toml) read 4.88 pC a period at tt, about 4.3 pC
+       of it the reset current, in a dev run of an earlier session that was not repeated
    * - R7
      - HOT resets the MCU during the trim at the 85 C soak
      - High
@@ -92,7 +93,9 @@ Findings on the plan
      - Medium
      - Trial counts per bench; the trim sweep solves each code's trip by DC bisection
      - CI log: run count and CPU time of each bench (scripts/bench_cost.py)
-     - see the CI log
+     - ``.ci/run`` on a clean clone of commit 036ba85: 221 ngspice runs, 5786 s of CPU in the
+       command benches and 1824 s of wall time in the deck benches, 17 minutes of
+       ``signoff run`` on 8 cores
 
 Cases from a second reading of the plan
 =======================================

@@ -68,9 +68,9 @@ module cts_trim (
     end
   end
 
-  // HOTR is first valid at the third edge after reset: the sample after the
-  // first edge may still see the bias reference starting, and VHOLD starts at
-  // either level
+  // HOTR is first valid at the third edge after reset: until the first edge
+  // VHOLD holds its power-up level, and the sample at the first edge comes
+  // before any reset, so it reads the loop as it powered up (point A or B)
   logic [1:0] warm;
 
   always_ff @(posedge clk or negedge rst_n) begin

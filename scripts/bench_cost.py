@@ -14,14 +14,15 @@ FIGURE = re.compile(r"^\s*(runs|retries|cpu_s)\s*=\s*([0-9.]+)\s*$", re.M)
 
 
 def command_cost(folder):
-    """(runs, retries, cpu seconds) from a command bench's log; None where the bench printed none."""
+    """(runs, retries, cpu seconds, wall seconds) from a command bench's log, the last 0 as its CPU
+    time is counted; None where the bench printed none."""
     log = folder / "command.log"
     if not log.exists():
         return None
     found = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
     if "runs" not in found or "cpu_s" not in found:
         return None
-    return int(found["runs"]), int(found.get("retries", 0)), found["cpu_s"]
+    return int(found["runs"]), int(found.get("retries", 0)), found["cpu_s"], 0.0
 
 
 def deck_wall(folder):
@@ -40,22 +41,19 @@ def bench_costs(spec):
         missing = []
         for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
             if (folder / "command.log.cmd").exists():
-                kind = "command"
-                cost = command_cost(folder)
-                if cost is None:
-                    missing.append(folder.name)
-                    continue
-                runs += cost[0]
-                retries += cost[1]
-                cpu += cost[2]
+                kind, cost = "command", command_cost(folder)
             elif (folder / "run.log.cmd").exists():
-                kind = "deck"
                 seconds = deck_wall(folder)
-                if seconds is None:
-                    missing.append(folder.name)
-                    continue
-                runs += 1
-                wall += seconds
+                kind, cost = "deck", None if seconds is None else (1, 0, 0.0, seconds)
+            else:
+                continue
+            if cost is None:
+                missing.append(folder.name)
+                continue
+            runs += cost[0]
+            retries += cost[1]
+            cpu += cost[2]
+            wall += cost[3]
         rows.append((bench.name, kind, runs, retries, cpu, wall, missing))
     return rows
 

@@ -45,7 +45,7 @@ def netlist():
               f"xm3 VB VB VN VSS sg13_lv_nmos w={M3_WIDTH} l=10u   $ VB = VGS3 + VGS5; narrower lifts the trip, and the spread with it",
               "xm4 vp VB x VSS sg13_lv_nmos w=2u l=10u   $ keeps M6 saturated",
               "",
-              f"* M5: {BASE_UNITS} base units and the binary array; a unit is three 0.5u/10u in series",
+              f"* M5: {BASE_UNITS} base units and the binary array; a unit is {UNIT_SERIES} {UNIT_WIDTH}/{UNIT_LENGTH} in series",
               "* 0.5u keeps most of the narrow-width threshold shift out of M5, and 30u of length keeps",
               "* beta5 and the off-state leakage low at a gate area that VN can slew."]
     for index in range(BASE_UNITS):
@@ -68,14 +68,16 @@ def netlist():
         lines.append(f"xinn{bit} codeb{bit} CODE{bit} VSS VSS sg13_lv_nmos w=0.5u l=0.13u")
     lines += ["", f"* M6: {M6_DEVICES * M6_FINGERS} units in fingered stacks, K about {M6_DEVICES * M6_FINGERS / (BASE_UNITS + 7.5):.1f} at the middle code",
               "* The same unit as M5, since any threshold difference between the two adds to VS (Eq. 3).",
-              "* K places the trip window at 85 C; it also sets the loop current (doc/notes/power-core-current.md)."]
+              "* K sets the level of the trip window (at tt 58 to 89 C from code 0 to 15, doc/notes/trim-span.md);",
+              "* a larger K lifts it, and the loop current with it."]
     for index in range(M6_DEVICES):
         lines += stack(f"m6_{index}", "x", "VN", "s", f"{float(UNIT_WIDTH[:-1]) * M6_FINGERS:g}u", f" ng={M6_FINGERS}")
     lines += ["",
               f"* M7: MOS resistor, {M7_STRINGS} strings of {M7_SERIES} {M7_WIDTH}/{M7_LENGTH}",
-              "* Narrow and short, M7 takes the larger process shift of a small device, which cancels the",
-              "* shift of the M3 and M5 pair in the trip. Several strings average its mismatch. A shorter",
-              "* length cancels more of the spread but needs a larger K and loop current (trim-span.md)."]
+              "* Minimum width gives M7 the larger process shift of a narrow device, which cancels part of",
+              "* the shift of the M3 and M5 pair in the trip; the middle code still spreads 42 C from ss to",
+              "* ff. A shorter M7 cancels more, but needs a larger K and loop current (trim-span.md).",
+              "* Several strings average its mismatch."]
     for string in range(M7_STRINGS):
         nodes = ["s"] + [f"m7_{string}_{index}" for index in range(1, M7_SERIES)] + ["VSS"]
         for index in range(M7_SERIES):

@@ -3,7 +3,8 @@
 
 Usage: plot_trim_span.py OUT.png RUN_FOLDER...
 Each RUN_FOLDER holds the run.log of one trimsweep run (a corner or a mismatch sample); its name
-labels the curve. A log without the full table of 16 trips stops the script.
+labels the curve. A log without the full table of 16 trips, or with a code that found no trip
+(999), stops the script: the plot never leaves a code out.
 """
 
 import re
@@ -31,6 +32,9 @@ def read_trips(log):
             break
     if sorted(trips) != list(range(16)):
         raise ValueError(f"{log}: {len(trips)} of 16 codes in the trips table")
+    lost = [code for code, trip in trips.items() if trip >= NOT_FOUND]
+    if lost:
+        raise ValueError(f"{log}: no trip found for code {', '.join(map(str, lost))}")
     return [trips[code] for code in range(16)]
 
 
@@ -45,10 +49,9 @@ def main(argv):
     sample_label = "mismatch samples"
     for folder in argv[2:]:
         trips = read_trips(Path(folder) / "run.log")
-        codes = [code for code, trip in enumerate(trips) if trip < NOT_FOUND]
         name = Path(folder).name.replace("_vdd_1.2", "")
         sample = "_sample_" in name
-        axes.plot(codes, [trips[code] for code in codes],
+        axes.plot(range(16), trips,
                   color="0.6" if sample else None, linewidth=0.8 if sample else 1.6,
                   marker=None if sample else "o", markersize=3,
                   label=(sample_label if sample else name))

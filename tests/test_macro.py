@@ -77,6 +77,29 @@ class TripNear(unittest.TestCase):
         self.assertEqual(len(asked), len(set(asked)))
 
 
+class TripInRange(unittest.TestCase):
+    def test_trip_inside(self):
+        for trip in (51, 72, 85, 110):
+            self.assertEqual(macro.trip_in_range(lambda temp: temp >= trip, 85, 50, 110), trip)
+
+    def test_hot_at_the_bottom_fails(self):
+        with self.assertRaises(macro.SimulationError):
+            macro.trip_in_range(lambda temp: True, 85, 50, 110)
+        with self.assertRaises(macro.SimulationError):
+            macro.trip_in_range(lambda temp: temp >= 50, 60, 50, 110)
+
+    def test_cool_at_the_top_fails(self):
+        with self.assertRaises(macro.SimulationError):
+            macro.trip_in_range(lambda temp: False, 85, 50, 110)
+        with self.assertRaises(macro.SimulationError):
+            macro.trip_in_range(lambda temp: temp >= 111, 100, 50, 110)
+
+    def test_no_temperature_twice(self):
+        asked = []
+        macro.trip_in_range(lambda temp: asked.append(temp) or temp >= 51, 85, 50, 110)
+        self.assertEqual(len(asked), len(set(asked)))
+
+
 class TrimRule(unittest.TestCase):
     def test_highest_hot_code(self):
         hot = [code <= 6 for code in range(16)]

@@ -20,7 +20,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-Schematic only: there is no layout yet, and no figure below comes from the model. Each figure is from a dev run of 2026-12-25, `signoff sim signoff/cts.toml BENCH --corner C --samples 0` (or `--samples 8` at tt for the mismatch rows), named in the last column; `make check` runs them all again in `signoff run`. Met or pending is the verdict of that run against the locked limit; pending rows stand in signoff/pending with their reason. `.ci/run` on a clean clone of commit 036ba85 (2026-12-25, 17 minutes of `signoff run` on 8 cores, SIGNOFF OPEN) gave the same figures in build/signoff/cts/spec/values.csv.
+Schematic only: there is no layout yet, and no figure below comes from the model. Each figure is from a dev run of 2026-12-25, `signoff sim signoff/cts.toml BENCH --corner C --samples 0` (or `--samples 8` at tt for the mismatch rows), named in the last column; `make check` runs them all again in `signoff run`. Met or pending is the verdict of that run against the locked limit; pending rows stand in signoff/pending with their reason. `.ci/run` on a clean clone of commit 036ba85 (2026-12-25, 17 minutes of `signoff run` on 8 cores, SIGNOFF OPEN) gave the same figures in build/signoff/cts/spec/values.csv, except the supply shift at ff_hot: 5 C there, because the trip search then returned its floor of 71 C at 1.08 V without testing it. The search now fails when the macro reads hot at its floor, searches from 50 C, and finds 69 C (supply, trip dev runs of the same date).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status | Run (BENCH) |
 |---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Schematic only: there is no layout yet, and no figure below comes from the model
 | hold | HOT high from the trip up to | at least 105 C | 105 C | 105 C | 105 C | met | trip |
 | recovery | reads cool after start with VB at 0 V, 70 C | at most 200 us | 101.12 us | 101.19 us | 101.15 us | met | recovery |
 | trim_search | search against the exhaustive sweep, 85 C | at most 1 code | 0 | 0 | 0 | met | trim |
-| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 2 C | 0 C | 5 C | pending: ff_hot | supply |
+| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 2 C | 0 C | 7 C | pending: ff_hot | supply |
 | bias_floor | least bias or output branch, 105 C | at least 20 nA | 27.38 nA | 23.02 nA | 33.38 nA | met | floor |
 | loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 79.31 nA | 47.54 nA | 83.04 nA | met | loopfloor |
 | power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.6506 uA | | | pending | power |

@@ -33,7 +33,7 @@ Dev runs `signoff sim signoff/cts.toml BENCH --corner C --samples 0` of 2026-12-
 | HOT held up to | 105 C | 105 C | 105 C | at least 105 C |
 | Trip, code 0 to code 15 (trim sweep, DC fold) | 57.9 to 89.2 C | 71.0 to 105.7 C | 25.9 to 65.9 C | code 15 at least 85 C, code 0 at most 85 C |
 | Largest step between codes | 2.13 C | 2.50 C | 2.78 C | at most 3 C |
-| Trip shift, 1.08 V to 1.32 V | 2 C | 0 C | 5 C (missed) | at most 3 C |
+| Trip shift, 1.08 V to 1.32 V | 2 C | 0 C | 7 C (missed) | at most 3 C |
 | Reads cool after start with VB at 0 V, 70 C | 101.12 us | 101.19 us | 101.15 us | at most 200 us |
 | Average VDDA current, 27 C | 0.6506 uA (missed) | | | at most 0.6 uA (tt only) |
 | Bias settled after a supply ramp from zero | 5.33 us | 7.40 us | 2.18 us | at most 100 us |

@@ -51,6 +51,7 @@ Each setting below is the core typed out by scripts/gen_core.py with the given N
 | M7 1 x 2 x 0.15u/1.5u | 40.2/58.7/76.9 | 37.4/55.6/72.0 | 17.0/38.5/57.3 | 20.1 | 17.1 | |
 | M7 1 x 3 x 0.15u/1u | 26.4/44.8/63.3 | 26.7/45.4/62.5 | 11.6/33.3/52.2 | 11.5 | 25.8 | |
 | M7 1 x 4 x 0.15u/0.75u | 14.1/32.2/50.8 | 16.6/35.4/53.1 | 5.9/27.8/46.9 | 4.4 | 32.8 | |
+| UNIT_SERIES=4 M7_LENGTH=8u M3_WIDTH=1.125u (power attempt 1) | 77.3/94.8/110.0 | 59.0/75.4/89.1 | 22.3/44.0/62.9 | 50.8 | -14.4 | 0.34 uA |
 | M7_WIDTH=0.3u | 114.2/134.8/150.0 | 84.4/104.0/123.9 | 44.1/66.9/89.6 | 67.9 | -24.6 | |
 | M3_WIDTH=3u | 44.2/62.3/78.9 | 36.6/53.9/68.6 | 14.9/34.6/51.8 | 27.8 | 7.6 | |
 | M3_WIDTH=0.75u | 99.2/116.7/132.7 | 76.3/93.0/107.2 | 34.0/56.6/82.0 | 60.1 | -17.2 | |
@@ -80,6 +81,6 @@ What they show:
 
 ## Choice
 
-The first-cut core stays: M7 of four strings of two 0.15u/6u, the binary array on the M5 side (one instance per unit, 28 base units), M6 of 90 units, M3 1.5u. Its steps are more even than setting B's (2.0 to 2.8 C against 1.7 to 3.2 C), its loop collapses faster near the fold (6 C of DC-to-transient offset against 11 to 13 C), and it draws 0.40 uA against 1.00 uA. It meets the span rows at tt and ss_cold and misses trim_span_high at ff_hot (65.9 C), and with it the trimmed trip at ff_hot (72 C), the power-up at 75 C at ff_hot, and the supply shift at ff_hot (5 C, measured at code 15 far below 85 C). Setting B moves the miss to ss_cold (trip 93 C) and to trim_step at ss_cold, and doubles the current; it is not taken.
+The first-cut core stays: M7 of four strings of two 0.15u/6u, the binary array on the M5 side (one instance per unit, 28 base units), M6 of 90 units, M3 1.5u. Its steps are more even than setting B's (2.0 to 2.8 C against 1.7 to 3.2 C), its loop collapses faster near the fold (6 C of DC-to-transient offset against 11 to 13 C), and it draws 0.40 uA against 1.00 uA. It meets the span rows at tt and ss_cold and misses trim_span_high at ff_hot (65.9 C), and with it the trimmed trip at ff_hot (72 C), the power-up at 75 C at ff_hot, and the supply shift at ff_hot (7 C, measured at code 15 far below 85 C). Setting B moves the miss to ss_cold (trip 93 C) and to trim_step at ss_cold, and doubles the current; it is not taken.
 
 These rows stay pending with their best figures (signoff/pending). The analysis above and the attempts recorded here (M7 length, M7 width, M3 width, base count, M6 count, unit geometry, and setting B with its full sweep and trip runs) show them out of reach for this core at this power. What has not been tried: a split array (units moved from M5 to M6 with the code) to even out the steps so that fewer base units can span more; a faster collapse near the fold (less gate area on VN, or a longer settle phase against a shorter reset); judging the span on the reset-and-sample trip rather than the DC fold.

@@ -1,6 +1,6 @@
 # Trim sweep: DC sweeps landed on point B and lost codes
 
-**Failure.** The trim sweep first found each code's trip with a DC temperature sweep from a `.nodeset` near point A, stopping where VCMP rose through half the supply. Its later codes' windows were never applied ("vector crossing is not available": the window was computed after `destroy dc1`, and `crossing` belonged to that plot). With the window fixed and every sweep started at 0 C, codes 1 and 2 still had no crossing at ss_cold (dev run of 2026-12-25, old core), and code 1 none at ff_hot when a sweep started at 15 C. A debug deck of the same macro at ss showed VB at 0.01 to 0.17 V from -40 C up, with VCMP at the hot level: the solve had settled on point B.
+**Failure.** The trim sweep first found each code's trip with a DC temperature sweep from a `.nodeset` near point A, stopping where VCMP rose through half the supply. Its later codes' windows were never applied ("vector crossing is not available": the window was computed after `destroy dc1`, and `crossing` belonged to that plot). With the window fixed and every sweep started at 0 C, codes 1 and 2 still had no crossing at ss_cold (dev run of 2026-12-25), and code 1 none at ff_hot when a sweep started at 15 C. A debug deck of the same macro at ss showed VB at 0.01 to 0.17 V from -40 C up, with VCMP at the hot level: the solve had settled on point B.
 
 **Cause.** Below its trip the core has two stable DC points, A (loop current) and B (none). A DC solve from scratch lands on either, and which one changed with the code, the start temperature and even the list of saved vectors; a `.nodeset` on VB, VN, x and s did not steer it. In the product the periodic reset lifts the loop to A; a DC sweep has no reset.
 
