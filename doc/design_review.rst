@@ -93,8 +93,8 @@ Findings on the plan
      - Medium
      - Trial counts per bench; the trim sweep solves each code's trip by DC bisection
      - CI log: run count and CPU time of each bench (scripts/bench_cost.py)
-     - ``.ci/run`` on a clean clone of commit 036ba85: 221 ngspice runs, 5786 s of CPU in the
-       command benches and 1824 s of wall time in the deck benches, 17 minutes of
+     - ``.ci/run`` on a clean clone of commit 7a15fa3: 219 ngspice runs, 6389 s of CPU in the
+       command benches and 1826 s of wall time in the deck benches, 18 minutes of
        ``signoff run`` on 8 cores
 
 Cases from a second reading of the plan

@@ -20,7 +20,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-Schematic only: there is no layout yet, and no figure below comes from the model. Each figure is from a dev run of 2026-12-25, `signoff sim signoff/cts.toml BENCH --corner C --samples 0` (or `--samples 8` at tt for the mismatch rows), named in the last column; `make check` runs them all again in `signoff run`. Met or pending is the verdict of that run against the locked limit; pending rows stand in signoff/pending with their reason. `.ci/run` on a clean clone of commit 036ba85 (2026-12-25, 17 minutes of `signoff run` on 8 cores, SIGNOFF OPEN) gave the same figures in build/signoff/cts/spec/values.csv, except the supply shift at ff_hot: 5 C there, because the trip search then returned its floor of 71 C at 1.08 V without testing it. The search now fails when the macro reads hot at its floor, searches from 50 C, and finds 69 C (supply, trip dev runs of the same date).
+Schematic only: there is no layout yet, and no figure below comes from the model. Each figure is from a dev run of 2026-12-25, `signoff sim signoff/cts.toml BENCH --corner C --samples 0` (or `--samples 8` at tt for the mismatch rows), named in the last column; `make check` runs them all again in `signoff run`. Met or pending is the verdict of that run against the locked limit; pending rows stand in signoff/pending with their reason. `.ci/run` on a clean clone of commit 7a15fa3 (2026-12-25, 18 minutes of `signoff run` on 8 cores, SIGNOFF OPEN) gave the same figures in build/signoff/cts/spec/values.csv. An earlier CI run, of 036ba85, read a supply shift of 5 C at ff_hot, because the trip search then returned its floor of 71 C at 1.08 V without testing it (doc/notes/trip-search-floor.md).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status | Run (BENCH) |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Average supply current above 0.6 uA at tt
 
-**Failure.** The power bench reads 0.6506 uA of average VDDA current at tt, 27 C, over ten periods with the trimmed code (dev run `signoff sim signoff/cts.toml power --corner tt` of 2026-12-25, and the same in the CI run of 036ba85), against 0.6 uA at most. The row stays pending (signoff/pending) with this figure.
+**Failure.** The power bench reads 0.6506 uA of average VDDA current at tt, 27 C, over ten periods with the trimmed code (dev run `signoff sim signoff/cts.toml power --corner tt` of 2026-12-25, and the same in the CI runs of 036ba85 and 7a15fa3), against 0.6 uA at most. The row stays pending (signoff/pending) with this figure.
 
 **Cause.** Most of it is the settle phase: the whole macro held in its settle phase at 27 C, tt, code 8, draws 0.40 uA (debug DC solve with the trim sweep's kick into VB, 2026-12-25), most of which is the core's loop, whose current M7 and K set with the trip; the bias reference is about 72 nA of it (startup bench at tt, 72.4 nA). The rest of the 0.65 uA average comes from the reset phase, the reset injection into VB and the lifted loop, and from the sampling chain; a breakdown by branch over the period has not been measured.
 
