@@ -309,8 +309,8 @@ def bench_supply(bench):
 
 def bench_loopfloor(bench):
     code = bench.search()
-    probes = {"i1": [f"@n.xdut.xcore.xm1_{index}.nsg13_lv_pmos[ids]" for index in range(3)],
-              "i2": [f"@n.xdut.xcore.xm2_{index}.nsg13_lv_pmos[ids]" for index in range(3)]}
+    probes = {"i1": [f"@n.xdut.xcore.xm1_{index}a.nsg13_lv_pmos[ids]" for index in range(3)],
+              "i2": [f"@n.xdut.xcore.xm2_{index}a.nsg13_lv_pmos[ids]" for index in range(3)]}
     save = " ".join(probe for group in probes.values() for probe in group)
     # end of the second settle phase, on point A, with no reset current in VB
     meas = "".join(f"meas tran {name}_{index} find {probe} at=200u\n"
