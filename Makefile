@@ -47,6 +47,11 @@ check: setup logic logic-test netlist bench-tests
 	$(PYTHON) scripts/bench_cost.py build/signoff/cts
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+# LU.b and wide-line spacing of the core layout
+.PHONY: layout-rules
+layout-rules:
+	$(PYTHON) scripts/layout_rules.py build/layout/cts_core.gds cts_core
+
 # the datasheet's trip-against-code plot from the trim sweep runs of the last `make check`
 # (build/signoff/cts); needs matplotlib
 plots:
