@@ -5,9 +5,9 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
 
-.PHONY: all setup logic logic-test netlist trim bench-tests check plots clean
+.PHONY: all setup logic logic-test netlist layout layout-png trim bench-tests check plots clean
 
-all: logic netlist
+all: logic netlist layout
 
 # Debian's packages for what is missing; ngspice, Icarus, signoff and the kit come with the machine
 setup:
@@ -29,6 +29,19 @@ logic-test: rtl/cts_trim.sv rtl/tb/cts_trim_tb.sv
 netlist:
 	$(PYTHON) scripts/gen_core.py --check
 
+# core layout from its netlist; the PNG is committed, the GDS never
+KLAYOUT ?= klayout
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+layout: build/layout/cts_core.gds
+
+build/layout/cts_core.gds: layout/cts_core.py cells/cts_core.spice
+	mkdir -p build/layout
+	$(PYTHON_KLAYOUT) layout/cts_core.py $@
+
+layout-png: build/layout/cts_core.gds
+	$(KLAYOUT) -zz -rd gds=$< -rd png=doc/cts_core_layout.png -r layout/png.py
+
 # main job: the trim search at tt, the code it chose and the trimmed trip
 trim: setup logic
 	$(SIGNOFF) sim signoff/cts.toml trip --corner tt --samples 0
@@ -37,7 +50,7 @@ bench-tests:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # the tests: own checks, the open items, then the whole sign-off and each bench's cost
-check: setup logic logic-test netlist bench-tests
+check: setup logic logic-test netlist layout bench-tests
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@echo "== signoff run signoff/cts.toml"
