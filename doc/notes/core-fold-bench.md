@@ -1,0 +1,7 @@
+# Core fold bench: the collapsed loop at ff is not at zero current
+
+**Failure.** A first core-only deck read the loop current at zero kick, with the plan of taking the fold where it fell below a fixed level. At ff the collapsed loop drew 42 nA at 80 C and 117 nA at 150 C (schematic, code 15, 1.32 V), more than the loop on point A at the fold at other corners, so no level read both. The first version of the bisection also lost every value it read, because they were made in the DC plot that `destroy all` then removed.
+
+**Cause.** At ff and high temperature the collapsed loop is held up by leakage (VB at 0.06 to 0.12 V), as the trim-span analysis found for the whole macro.
+
+**Fix.** benches/core_fold.sp reads a collapse as VB at zero kick below half of VB at the full 200 nA kick: on point A near the fold the ratio was 0.7 or more, and collapsed it was 0.33 or less at every corner. The ratio goes through a shell variable before its plot is destroyed.
