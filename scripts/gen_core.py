@@ -16,6 +16,10 @@ M6_FINGERS = 10
 M3_WIDTH = "1.5u"
 M3_LENGTH = "10u"
 M3_SERIES = 1
+SWITCH_LENGTH = "1u"
+SWITCH_ON_WIDTH = "0.3u"
+M4_WIDTH = "2u"
+M4_LENGTH = "10u"
 MIRROR_LEGS = 3
 MIRROR_SERIES = 1
 MIRROR_WIDTH = "1u"
@@ -55,7 +59,7 @@ def netlist():
     lines += ["",
               "* cascodes; VB = VGS3 + VGS5, a longer M3 lifts the trip"]
     lines += stack("m3", "VB", "VB", "VN", M3_WIDTH, series=M3_SERIES, length=M3_LENGTH)
-    lines += ["xm4 VP VB x VSS sg13_lv_nmos w=2u l=10u   $ keeps M6 saturated",
+    lines += [f"xm4 VP VB x VSS sg13_lv_nmos w={M4_WIDTH} l={M4_LENGTH}   $ keeps M6 saturated",
               "",
               f"* M5: {BASE_UNITS} base units and the binary array; a unit is {UNIT_SERIES} {UNIT_WIDTH}/{UNIT_LENGTH} in series",
               "* 0.5u keeps most of the narrow-width threshold shift out of M5, and 30u of length keeps",
@@ -71,8 +75,8 @@ def netlist():
         for index in range(2 ** bit):
             tag = f"b{bit}_{index}"
             lines += unit(f"s{tag}", tag)
-            lines.append(f"xon{tag} s{tag} codeb{bit} VSS VSS sg13_lv_nmos w=0.3u l=1u   $ on: a few nA, so a mV drop; off: little leakage from VN")
-            lines.append(f"xshort{tag} s{tag} CODE{bit} VN VSS sg13_lv_nmos w=0.15u l=1u   $ ties an open unit's source to VN; narrow for low leakage when on")
+            lines.append(f"xon{tag} s{tag} codeb{bit} VSS VSS sg13_lv_nmos w={SWITCH_ON_WIDTH} l={SWITCH_LENGTH}   $ on: a few nA, so a mV drop; off: little leakage from VN")
+            lines.append(f"xshort{tag} s{tag} CODE{bit} VN VSS sg13_lv_nmos w=0.15u l={SWITCH_LENGTH}   $ ties an open unit's source to VN; narrow for low leakage when on")
         lines.append("")
     lines.append("* code inverters")
     for bit in range(4):
