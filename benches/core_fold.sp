@@ -2,7 +2,7 @@ Core fold at code 15: DC solutions of the core alone, from a kick into VB
 * Each temperature is solved with 200 nA kicked into VB, which leaves only the upper point A,
 * and the kick is then swept to zero: the loop stays on A below the fold and collapses above
 * it. At ff the collapsed loop is held up by leakage (VB near 0.1 V, tens of nA), so a current
-* threshold would not read it; a collapse is VB at zero kick below half of VB at full kick.
+* threshold would not read it; a collapse is VB at zero kick below 0.35 of VB at full kick.
 * The fold is bisected on [-40, 150] C to 190/2^11 C; a code that has collapsed at -40 C or
 * still holds at 150 C leaves fold_c unprinted.
 vsup vdda 0 {vdd}
@@ -44,7 +44,7 @@ while trial < 13
   set ratio_last = "$&ratio"
   destroy all
   let folded = 0
-  if $ratio_last < 0.5
+  if $ratio_last < 0.35
     let folded = 1
   end
   if trial = 0

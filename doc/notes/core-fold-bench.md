@@ -4,4 +4,4 @@
 
 **Cause.** At ff and high temperature the collapsed loop is held up by leakage (VB at 0.06 to 0.12 V), as the trim-span analysis found for the whole macro.
 
-**Fix.** benches/core_fold.sp reads a collapse as VB at zero kick below half of VB at the full 200 nA kick: on point A near the fold the ratio was 0.7 or more, and collapsed it was 0.33 or less at every corner. The ratio goes through a shell variable before its plot is destroyed.
+**Fix.** benches/core_fold.sp reads a collapse as VB at zero kick below 0.35 of VB at the full 200 nA kick. In a scan at 2 C steps (schematic, code 15, 1.2 V) the ratio on point A fell as the fold neared, to 0.49 at tt 2 C below it, and collapsed it was at most 0.23 (ff_hot just above its fold); a first threshold of 0.5 read tt 1.5 C low. The ratio goes through a shell variable before its plot is destroyed.
