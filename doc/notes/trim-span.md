@@ -84,3 +84,25 @@ What they show:
 The first-cut core stays: M7 of four strings of two 0.15u/6u, the binary array on the M5 side (one instance per unit, 28 base units), M6 of 90 units, M3 1.5u. Its steps are more even than setting B's (2.0 to 2.8 C against 1.7 to 3.2 C), its loop collapses faster near the fold (6 C of DC-to-transient offset against 11 to 13 C), and it draws 0.40 uA against 1.00 uA. It meets the span rows at tt and ss_cold and misses trim_span_high at ff_hot (65.9 C), and with it the trimmed trip at ff_hot (72 C), the power-up at 75 C at ff_hot, and the supply shift at ff_hot (7 C, measured at code 15 far below 85 C). Setting B moves the miss to ss_cold (trip 93 C) and to trim_step at ss_cold, and doubles the current; it is not taken.
 
 These rows stay pending with their best figures (signoff/pending). The analysis above and the attempts recorded here (M7 length, M7 width, M3 width, base count, M6 count, unit geometry, and setting B with its full sweep and trip runs) show them out of reach for this core at this power. What has not been tried: a split array (units moved from M5 to M6 with the code) to even out the steps so that fewer base units can span more; a faster collapse near the fold (less gate area on VN, or a longer settle phase against a shorter reset); judging the span on the reset-and-sample trip rather than the DC fold.
+
+## Second round: M7 of short units, and the ff mechanism
+
+The core's spread was measured again with M7 as one string of short minimum-width units and M3 as a stack of 1.5u/10u devices, as the revised plan asks, before anything else was sized. Fold temperatures of codes 0/8/15 at 1.2 V, from `scripts/core_scan.py fold` (core alone, ideal code levels, 4 C grid, 2026-12-25). The first cut reads 72/88/104 C at ss, 56/76/88 C at tt and 26/46/66 C at ff in the same scan, within 2 C of the trim sweep above.
+
+| Attempt | M7 | M3 | ss 0/8/15 | tt 0/8/15 | ff 0/8/15 | Spread at 8 |
+|---|---|---|---|---|---|---|
+| 1 | 4 x 0.15u/0.75u | 2 in series | 34/58/78 | 38/58/78 | 18/42/62 | 16 |
+| 2 | 4 x 0.15u/0.75u | 3 in series | 50/74/102 | 50/74/94 | 26/50/74 | 24 |
+| 3 | 4 x 0.15u/0.75u | 4 in series | 66/90/118 | 62/86/106 | 30/58/78 | 32 |
+
+Code 8 alone, M3 in series as given:
+
+| Attempt | M7 | M3 3 / 4 / 5 in series, ss | tt | ff |
+|---|---|---|---|---|
+| 4 | 6 x 0.15u/0.5u | 50/66/82 | 54/66/78 | 42/46/54 |
+| 5 | 9 x 0.15u/0.35u | 14/30/42 | 22/38/50 | 22/30/38 |
+| 6 | 12 x 0.15u/0.25u | -22/-10/2 | -14/-2/10 | -6/6/14 |
+
+Each lever that lifts the window from attempt 5's base (ss 14, tt 22, ff 22 C at code 8) lifts ff by about two thirds of tt. Two strings of M7 gave 102/98/74 C, K raised by M6_DEVICES=18 gave 58/66/54 C, BASE_UNITS=14 gave 78/82/62 C, and five units in M7's string in place of nine gave 82/86/62 C (ss/tt/ff). A shorter M7 lowers ss more than ff, but the lift needed to bring the window back to 85 C then adds the gap again. Every combination we tried ends 20 to 28 C apart between tt and ff at a tt trip near 85 C. The spread budget is 17 C.
+
+The reason is in doc/notes/core-switch-leakage.md. The collapse of this core is made by the code switches' leakage into VN, which grows about tenfold from tt to ff. With switches that leak ten times less, no code of the first cut or of attempt 2 folds between -40 and 150 C at tt or ff. Sizing M7 and M3 against the corners is therefore not the next step. The collapse mechanism has to be designed first, and that is an architecture change for review. trim_span_high and the trimmed trip at ff_hot stay pending with the first cut's figures. These three attempts, the six above and the analysis are the record asked for before those rows can be called out of reach.
