@@ -87,7 +87,7 @@ These rows stay pending with their best figures (signoff/pending). The analysis 
 
 ## Second round: M7 of short units, and the ff mechanism
 
-The core's spread was measured again with M7 as one string of short minimum-width units and M3 as a stack of 1.5u/10u devices, as the revised plan asks, before anything else was sized. Fold temperatures of codes 0/8/15 at 1.2 V, from `scripts/core_scan.py fold` (core alone, ideal code levels, 4 C grid, 2026-12-25). The first cut reads 72/88/104 C at ss, 56/76/88 C at tt and 26/46/66 C at ff in the same scan, within 2 C of the trim sweep above.
+The core's spread was measured again with M7 as one string of short minimum-width units and M3 as a stack of 1.5u/10u devices, as the revised plan asks, before anything else was sized. Fold temperatures of codes 0/8/15 at 1.2 V, from `scripts/core_scan.py fold` (core alone, ideal code levels, 4 C grid, 2026-12-25). The first cut reads 70/90/106 C at ss, 58/74/90 C at tt and 26/46/66 C at ff in the same scan, within 2 C of the trim sweep above.
 
 | Attempt | M7 | M3 | ss 0/8/15 | tt 0/8/15 | ff 0/8/15 | Spread at 8 |
 |---|---|---|---|---|---|---|
