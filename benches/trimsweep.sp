@@ -4,7 +4,7 @@ Trip at every code, by DC solutions of the whole macro held in its settle phase
 * which leaves only point A, and the kick is then swept to zero: the loop stays on A below the
 * trip and falls to B above it. The trip of a code is the least temperature where VCMP, the
 * comparator output, then reads above half the supply, found by bisection on [-40, 150] C to
-* 190/2^11 C. A code that reads hot at -40 C (a false trip at the cold end of the range) or cool
+* 190/2^11 C, and to 190/2^15 C at codes 7 and 8 so that a reversed carry step cannot read 0. A code that reads hot at -40 C (a false trip at the cold end of the range) or cool
 * at 150 C has no trip in the range; it leaves the span and step figures unprinted, so their rows
 * fail.
 * The trip bench checks one code with reset and sample.
@@ -29,8 +29,15 @@ while code < 16
   let high = 150
   let trial = 0
   let bad = 0
+  let trials = 13
+  if code = 7
+    let trials = 17
+  end
+  if code = 8
+    let trials = 17
+  end
   * trial 0 checks that -40 C reads cool, trial 1 that 150 C reads hot, then bisection
-  while trial < 13
+  while trial < trials
     let temp_c = ( low + high ) / 2
     if trial = 0
       let temp_c = low
