@@ -35,6 +35,7 @@ CONT_SIZE, POLY_OVER_CONT = 0.16, 0.07
 
 # array
 COLUMN_GAP = 1.5         # between strings, holding a substrate tie strip
+LU_REACH = 18.0          # N+ to the nearest tie, 2 um inside LU.b
 TIE_WIDTH = 0.36
 ROW_SPACE = 0.36         # poly bar to the next row's poly
 DRAIN_TRACKS = 0.6       # first track from a string's drain end
@@ -216,20 +217,30 @@ def gate_pad_height(device):
 
 # K array: strings of M5 and M6 units, common centroid about the array's centre
 
-def plan_array(strings_m5, runs_m6, fingers, columns):
-    """Slots (column, row) for each unit, or None if the rows do not suffice."""
+def tie_rows(rows, band):
+    """Rows left to substrate ties, mirrored about the middle, so that no band of units is wider than band."""
+    if not band:
+        return set()
+    count = rows // (band + 1)
+    picks = {round((index + 1) * (rows + 1) / (count + 1)) - 1 for index in range(count)}
+    return picks | {rows - 1 - row for row in picks}
+
+
+def plan_array(strings_m5, runs_m6, fingers, columns, band):
+    """Rows, tie rows and the slot (column, row) of each unit."""
     units_m5 = sum(len(units) for units in strings_m5.values())
     rows = max(fingers, math.ceil((len(runs_m6) * fingers + units_m5) / columns))
     while rows < 400:
-        plan = _plan(strings_m5, runs_m6, fingers, columns, rows)
+        ties = tie_rows(rows, band)
+        plan = _plan(strings_m5, runs_m6, fingers, columns, rows, ties)
         if plan:
-            return rows, plan
+            return rows, ties, plan
         rows += 1
     sys.exit("cts_core.py: the K array does not fit")
 
 
-def _plan(strings_m5, runs_m6, fingers, columns, rows):
-    free = {(c, r) for c in range(columns) for r in range(rows)}
+def _plan(strings_m5, runs_m6, fingers, columns, rows, ties):
+    free = {(c, r) for c in range(columns) for r in range(rows) if r not in ties}
     mirror = lambda c, r: (columns - 1 - c, rows - 1 - r)
     plan = {}
 
@@ -287,6 +298,10 @@ def _plan(strings_m5, runs_m6, fingers, columns, rows):
     return plan
 
 
+def row_tie(drawing, width):
+    return drawing.layout.create_cell("ptap1", "SG13_dev", {"w": um(width), "l": um(TIE_WIDTH)})
+
+
 def draw_array(drawing, array_chains, y0, row_width):
     """The K array with its dummy ring above y0; returns the M2 stubs to the channel: (x, top y, net)."""
     sample = array_chains[0]
@@ -315,12 +330,17 @@ def draw_array(drawing, array_chains, y0, row_width):
 
     # the column count that gives the core the least area over the periphery row
     best = None
+    # a string longer than twice the LU.b reach gets tie rows across the array, and ties above and below
+    band = int(2 * LU_REACH / row_pitch) - 1 if string_width / 2 + COLUMN_GAP / 2 > LU_REACH else 0
+    edge = 1 if band else 0
     for columns in (1, 3, 5, 7, 9):
-        rows, plan = plan_array(strings_m5, runs_m6, fingers, columns)
-        area = max((columns + 2) * column_pitch, row_width) * ((rows + 2) * row_pitch + 30.0)
+        rows, ties, plan = plan_array(strings_m5, runs_m6, fingers, columns, band)
+        area = max((columns + 2) * column_pitch, row_width) * ((rows + 2 + 2 * edge) * row_pitch + 30.0)
         if best is None or area < best[0]:
-            best = (area, columns, rows, plan)
-    _, columns, rows, plan = best
+            best = (area, columns, rows, ties, plan)
+    _, columns, rows, ties, plan = best
+    if edge:
+        ties = ties | {-2, rows + 1}
 
     stub_y = 0.0
     middle = (strips[0][1] + strips[0][2]) / 2
@@ -357,9 +377,17 @@ def draw_array(drawing, array_chains, y0, row_width):
         tops[x] = (max(top, y), net)
 
     for column in range(-1, columns + 1):
-        for row in range(-1, rows + 1):
+        for row in range(-1 - edge, rows + 1 + edge):
             x = (column + 1) * column_pitch
-            y = y0 + (row + 1) * row_pitch - unit["poly_bottom"]
+            y = y0 + (row + 1 + edge) * row_pitch - unit["poly_bottom"]
+            if row in ties:
+                # tie row: a strip between the column ties, on the column's VSS track
+                width = snap(column_pitch - COLUMN_GAP + 0.2)
+                drawing.place({"cell": row_tie(drawing, width)}, x - 0.1, y + middle - TIE_WIDTH / 2)
+                gate_x = track(column, "VSS", "source")
+                drawing.via(1, gate_x, y + middle, upper=False)
+                reach(gate_x, y + middle, "VSS")
+                continue
             drawing.place(unit, x, y)
             chain = plan.get((column, row))
             if chain is None:
@@ -388,7 +416,7 @@ def draw_array(drawing, array_chains, y0, row_width):
                                 x + strips[index][0] + 0.08, y + strips[index][2])
 
     # substrate tie strips between the columns
-    height = (rows + 2) * row_pitch
+    height = (rows + 2 + 2 * edge) * row_pitch
     tie = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": um(TIE_WIDTH), "l": um(snap(height - 0.4))})
     for gap in range(columns + 3):
         x = snap(gap * column_pitch - COLUMN_GAP / 2 - TIE_WIDTH / 2)
@@ -519,31 +547,43 @@ def periphery_width(p_items, n_items):
     return width
 
 
+def track_rows(stubs):
+    """Rows of the channel by the left-edge rule: nets whose spans do not meet share a row."""
+    spans = defaultdict(list)
+    for x, _, net in stubs:
+        spans[net].append(x)
+    rows, row_of = [], {}
+    for net in sorted(spans, key=lambda net: (min(spans[net]), net)):
+        left, right = min(spans[net]) - 1.5, max(spans[net]) + MN_PAD[0]
+        row = next((index for index, end in enumerate(rows) if end + 0.6 < left), None)
+        if row is None:
+            rows.append(right)
+            row = len(rows) - 1
+        rows[row] = right
+        row_of[net] = (row, left, right)
+    return row_of, len(rows)
+
+
 def draw_channel(drawing, array_stubs, row_stubs, top_y):
-    """One M3 track a net below top_y, reached by M2 stubs from the array and M4 stubs from the row."""
-    nets = sorted({net for _, _, net in array_stubs + row_stubs}, key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
-    track_y = {net: snap(top_y - 0.4 - index * PITCH) for index, net in enumerate(nets)}
-    ends = defaultdict(list)
+    """M3 tracks below top_y, reached by M2 stubs from the array and M4 stubs from the row."""
+    row_of, _ = track_rows(array_stubs + row_stubs)
+    track_y = {net: snap(top_y - 0.4 - row * PITCH) for net, (row, _, _) in row_of.items()}
     for x, top, net in array_stubs:
         y = track_y[net]
         drawing.box(METAL[2], x - WIRE / 2, y - CUT / 2 - STUB_END, x + WIRE / 2, top + CUT / 2 + STUB_END)
         drawing.via(2, x, y, lower=False, upper=False)
-        ends[net].append(x)
     for x, bottom, net in row_stubs:
         y = track_y[net]
         drawing.box(METAL[4], x - WIRE / 2, bottom - CUT / 2 - STUB_END, x + WIRE / 2, y + CUT / 2 + STUB_END)
         drawing.via(3, x, y, lower=False, upper=False)
-        ends[net].append(x)
-    for net in nets:
+    for net, (row, left, right) in row_of.items():
         y = track_y[net]
-        left, right = min(ends[net]) - 1.5, max(ends[net]) + MN_PAD[0]
         drawing.box(METAL[3], left, y - WIRE / 2, right, y + WIRE / 2)
         if net in PORTS:
             drawing.label(3, net, left + 0.5, y, 0.8, WIRE)
     missing = [port for port in PORTS if port not in track_y]
     if missing:
         sys.exit(f"cts_core.py: ports {missing} reach no device")
-    return min(track_y.values()) - 0.4
 
 
 def main():
@@ -560,13 +600,16 @@ def main():
     p_items, n_items = periphery_items(drawing, [chain for chain in found if chain not in array_chains])
     width = periphery_width(p_items, n_items)
     array_stubs, array_box, plan = draw_array(drawing, array_chains, 0.0, width)
-    nets = {net for *_, net in array_stubs}
-    for entry in p_items + n_items:
-        nets |= {net for net in entry["strips"] + [entry["gate"]] if net}
-    channel_bottom = -CHANNEL_MARGIN - 0.4 - (len(nets | {"VDDA", "VSS"}) - 1) * PITCH - 0.4
+    row_x = snap((array_box[0] + array_box[2]) / 2 - width / 2)
+
+    # the channel's rows from where the periphery's stubs will land, drawn first on a scratch layout
+    scratch = Drawing()
+    trial = periphery_items(scratch, [chain for chain in found if chain not in array_chains])
+    trial_stubs, *_ = draw_periphery(scratch, *trial, row_x, 0.0)
+    _, rows = track_rows(array_stubs + trial_stubs)
+    channel_bottom = -CHANNEL_MARGIN - 0.4 - (rows - 1) * PITCH - 0.4
     row_height = max(gate_pad_height(entry["device"]) + 0.3 for entry in p_items + n_items)
     row_y = channel_bottom - CHANNEL_MARGIN - row_height
-    row_x = snap((array_box[0] + array_box[2]) / 2 - width / 2)
     row_stubs, *_ = draw_periphery(drawing, p_items, n_items, row_x, row_y)
     draw_channel(drawing, array_stubs, row_stubs, -CHANNEL_MARGIN)
 
