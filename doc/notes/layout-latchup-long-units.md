@@ -4,4 +4,4 @@
 
 **Cause.** The array's only ties were the strips between its columns, so the middle of a string lay half a string's length from a tie.
 
-**Fix.** When half a string and half the column gap exceed 18 um, the script keeps whole rows of the array for tie strips, mirrored about the middle so that the common centroid holds, at most 22 rows apart, and adds a tie row above and below the dummy ring. The same trial then measured 16.8 um at worst.
+**Fix.** When half a string and half the column gap exceed 18 um, the script keeps whole rows of the array for tie strips, mirrored about the middle so that the common centroid holds and no more than 36 um apart, and adds a tie row above and below the dummy ring. The same trial then measured 16.8 um at worst.
