@@ -7,21 +7,21 @@ csup vdda 0 1n
 vlog logs 0 {vdd}
 rlog logs vdd 10
 clog vdd 0 100p
-* ammeter: the output stage's own VDDA
-vmo vdda vdda_o 0
 
 xbias vdda 0 pbias cts_bias
-* VB at 0.6 V (comparator on) until 40 us, then 0 V
-vvb vbs 0 pwl(0 0.6 40u 0.6 {40u+tr} 0)
-rvb vbs vb 10k
+* VP 0.6 V below VDDA (copies on, cmp high) until 40 us, then at VDDA
+vvp vps 0 pwl(0 {vdd-0.6} 40u {vdd-0.6} {40u+tr} {vdd})
+rvp vps vp 10k
 * VHOLD high (inverter idle), then a 10 us falling edge from 50 us
 vvh vhs 0 pwl(0 {vdd} 50u {vdd} 60u 0)
 rvh vhs vhold 10k
-xout vdda_o vdd 0 pbias vb vcmp vhold hotr cts_output
+xout vdda vdd 0 pbias vp vcmp vhold hotr cts_output
 
 .options method=gear reltol=1e-4
-.save v(vcmp) v(vhold) v(hotr) i(vmo)
+.save v(vcmp) v(vhold) v(hotr) v(xout.cmp)
 .save @n.xbias.xmpm.nsg13_lv_pmos[ids] @n.xbias.xmpa.nsg13_lv_pmos[ids] @n.xbias.xmpb.nsg13_lv_pmos[ids]
+.save @n.xout.xmsp.nsg13_lv_pmos[ids] @n.xout.xmcn0.nsg13_lv_nmos[ids]
+.save @n.xout.xmip.nsg13_lv_pmos[ids] @n.xout.xmlp.nsg13_lv_pmos[ids]
 .control
 set num_threads=1
 tran 10n 65u
@@ -32,22 +32,26 @@ meas tran l3 avg @n.xbias.xmpb.nsg13_lv_pmos[ids] from=30u to=40u
 let bias_leg1_na=abs(l1)*1e9
 let bias_leg2_na=abs(l2)*1e9
 let bias_leg3_na=abs(l3)*1e9
-* comparator source with VCMP pulled low, inverter idle
-meas tran vcmp_on find v(vcmp) at=40u
-meas tran icmp avg i(vmo) from=30u to=40u
-let cmp_na=abs(icmp)*1e9
-* current-limited inverter on its input edge, comparator off
-meas tran icl max i(vmo) from=50u to=60u
-meas tran icl_idle avg i(vmo) from=46u to=50u
-let clinv_idle_na=abs(icl_idle)*1e9
-* less the idle leakage of the comparator branch
-let clinv_na=abs(icl-icl_idle)*1e9
+* sink reference leg, always on
+meas tran iref avg @n.xout.xmsp.nsg13_lv_pmos[ids] from=30u to=40u
+let sink_ref_na=abs(iref)*1e9
+* comparator sink with the copies on and cmp high
+meas tran cmp_on find v(xout.cmp) at=40u
+meas tran isk0 avg @n.xout.xmcn0.nsg13_lv_nmos[ids] from=30u to=40u
+let sink_na=abs(isk0)*1e9
+* starved inverter on the cmp edge after the copies turn off
+meas tran isv max @n.xout.xmip.nsg13_lv_pmos[ids] from=40u to=50u
+let starve_na=abs(isv)*1e9
+* current-limited inverter on its input edge
+meas tran icl min @n.xout.xmlp.nsg13_lv_pmos[ids] from=50u to=60u
+meas tran icl2 max @n.xout.xmlp.nsg13_lv_pmos[ids] from=50u to=60u
+let clinv_na=max(abs(icl),abs(icl2))*1e9
 let bias_min_na=bias_leg1_na
-foreach f bias_leg2_na bias_leg3_na cmp_na clinv_na
+foreach f bias_leg2_na bias_leg3_na sink_ref_na sink_na starve_na clinv_na
   if $f < bias_min_na
     let bias_min_na=$f
   end
 end
-print bias_leg1_na bias_leg2_na bias_leg3_na cmp_na clinv_na bias_min_na vcmp_on clinv_idle_na
+print bias_leg1_na bias_leg2_na bias_leg3_na sink_ref_na sink_na starve_na clinv_na bias_min_na cmp_on
 .endc
 .end

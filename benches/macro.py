@@ -33,9 +33,16 @@ COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
-# Near the fold the loop collapses more slowly than one settle phase, so reset and sample read hot
-# about 6 C above the DC fold (tt and ff_hot, code 10 and 15). The guess only orders the runs.
-DC_TO_TRANSIENT = 6
+# The current readout decides early in a collapse, so reset and sample read hot within a degree or
+# two of the DC fold. The guess only orders the runs.
+DC_TO_TRANSIENT = 1
+
+# The DC fold is bisected on this range to FOLD_STEP_C or finer; a code that reads hot at the bottom
+# or cool at the top has no fold in it, and the bench fails.
+FOLD_LOW, FOLD_HIGH, FOLD_STEP_C = 30.0, 130.0, 0.1
+
+# The readout's collapsed current is read here, the hottest point of the range.
+HOTTEST_C = 105
 
 # Where the transient trip search runs; it fails if the macro reads hot at the bottom or cool at
 # the top, so the range only has to hold every trip that a bench should report.
@@ -157,6 +164,72 @@ def exhaustive_code(hot_by_code):
     return max(hot) if hot else 0
 
 
+def bisection_trials(low, high, step):
+    """Trials that halve (low, high] to step or finer."""
+    if not high > low or not step > 0:
+        raise ValueError(f"no range to bisect: ({low}, {high}] by {step}")
+    return max(0, math.ceil(math.log2((high - low) / step)))
+
+
+def fold_offset(trip, fold):
+    """Reset-and-sample trip less the DC fold, in C, both of one code and supply."""
+    for name, value in (("trip", trip), ("fold", fold)):
+        if value is None or not math.isfinite(value):
+            raise SimulationError(f"no {name} to take the fold offset from")
+    return trip - fold
+
+
+def below_fold(fold):
+    """The highest whole degree at least one degree below a DC fold: the hysteresis run's temperature."""
+    if fold is None or not math.isfinite(fold):
+        raise SimulationError("no fold to place the hysteresis run below")
+    return math.floor(fold - 1)
+
+
+def readout_ratios(copy_alive, sink_alive, copy_collapsed, sink_collapsed):
+    """The readout's two margins from magnitudes of current: the loop copy over the sink just below the
+    fold, and the sink over the loop copy collapsed. Each must be at least 2."""
+    values = {"copy_alive": copy_alive, "sink_alive": sink_alive,
+              "copy_collapsed": copy_collapsed, "sink_collapsed": sink_collapsed}
+    for name, value in values.items():
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise SimulationError(f"readout current {name} is {value}, not a positive current")
+    return copy_alive / sink_alive, sink_collapsed / copy_collapsed
+
+
+def phase_charges(total, sample, reset):
+    """Settle charge of a period from its total and the sample and reset charges (all drawn, so
+    positive). A phase larger than the period's whole charge means a wrong window or sign."""
+    for name, value in (("total", total), ("sample", sample), ("reset", reset)):
+        if value is None or not math.isfinite(value) or value < 0:
+            raise SimulationError(f"{name} charge {value} is not a drawn charge")
+    settle = total - sample - reset
+    if settle < 0:
+        raise SimulationError(f"sample and reset draw {sample + reset:.4g} C of a period's {total:.4g} C")
+    return settle
+
+
+def split_top(text):
+    """cts_top as the power bench reads it: the same subcircuit, with each block's VDDA through an
+    ammeter vdda_BLOCK (the instance name without its x). Fails if a block has no VDDA port first."""
+    body = re.search(r"(?ims)^\.subckt\s+cts_top\b[^\n]*\n(.*?)^\.ends", text)
+    if not body:
+        raise SimulationError("no cts_top subcircuit to split")
+    lines, blocks = [], []
+    for line in body[1].split("\n"):
+        match = re.match(r"(?i)^x(\w+)\s+VDDA\s+(.*)$", line)
+        if match:
+            blocks.append(match[1].lower())
+            lines.append(f"vdda_{match[1].lower()} VDDA vdda_{match[1].lower()}_in 0")
+            lines.append(f"x{match[1]} vdda_{match[1].lower()}_in {match[2]}")
+        elif line.strip() and not line.startswith("*"):
+            raise SimulationError(f"cts_top line not on VDDA: {line}")
+    if not blocks:
+        raise SimulationError("cts_top has no block on VDDA")
+    header = re.search(r"(?im)^\.subckt\s+cts_top\b.*$", text)[0]
+    return header + "\n" + "\n".join(lines) + "\n.ends cts_top\n", blocks
+
+
 class Bench:
     def __init__(self):
         self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -214,51 +287,99 @@ class Bench:
             raise SimulationError("HOT was high at the end of the search with trim_start held")
         return code_from_levels([found[f"line{bit}"] for bit in range(4)], supply)
 
-    def static(self, name, code, temp, periods=2, vdd=None, start_hot=False, extra_save="", extra_meas=""):
+    def static(self, name, code, temp, periods=2, vdd=None, start_hot=False, extra_save="", extra_meas="",
+               include=("macro", "code")):
         """Periods of reset and sample with a static code; returns HOTR after the last sample, and more."""
         stop = periods * PERIOD_US + 5
         supply = self.vdd if vdd is None else vdd
-        initial = f".ic v(xdut.vb)=0 v(xdut.vhold)={supply}" if start_hot else ""
+        initial = f".ic v(xdut.vb)=0 v(xdut.vn)=0 v(xdut.vhold)={supply}" if start_hot else ""
         control = (f"save v(hotr) {extra_save}\noption temp={temp}\n" +
                    f"tran STEP {stop}u\nmeas tran hotr_level find v(hotr) at={stop - 1}u\n{extra_meas}")
         bits = code_bits(code)
         wanted = ["hotr_level"] + re.findall(r"(?m)^meas tran (\w+)", extra_meas)
-        found = self.simulate(name, {"include": ["macro", "code"], "initial": initial, **{f"code{bit}": bits[bit] for bit in range(4)}},
+        parts = [self.folder / f"{part}.inc" if part == "macro_split" else part for part in include]
+        found = self.simulate(name, {"include": parts, "initial": initial, **{f"code{bit}": bits[bit] for bit in range(4)}},
                               control, wanted, vdd=vdd)
         found["hot"] = found["hotr_level"] > supply / 2
         return found
 
-    def dc_guess(self, code, vdd=None, tag=""):
-        """The DC fold of a code by the trim sweep's method (kick into VB swept to zero, bisection on
-        [40, 120] C to 0.3 C), rounded up, plus DC_TO_TRANSIENT; the soak temperature if that deck
-        fails. It only orders the transient runs."""
+    def dc_fold(self, code, vdd=None, tag="", readout=False):
+        """The DC fold of a code by the trim sweep's method: a kick into VB swept to zero, which leaves
+        only point A, and bisection to FOLD_STEP_C. With readout, the comparator's input is held at
+        half the supply (a bench fixture) and the fold is where the loop copies fall below the sink;
+        the copies and sink are read at the last cool point and, collapsed, at HOTTEST_C."""
         supply = self.vdd if vdd is None else vdd
         bits = code_bits(code)
-        control = ("save v(xdut.vcmp)\nlet low = 40\nlet high = 120\nlet trial = 0\n"
-                   "while trial < 8\n  let temp_c = ( low + high ) / 2\n  option temp=$&temp_c\n"
-                   "  dc ikick 200n 0 -20n\n  let vend = v(xdut.vcmp)[10]\n  set vlast = \"$&vend\"\n"
-                   "  destroy all\n"
-                   f"  if $vlast > {supply / 2}\n    let high = temp_c\n  else\n    let low = temp_c\n  end\n"
-                   "  let trial = trial + 1\nend\nprint high")
-        try:
-            found = self.simulate(f"guess{tag}", {"include": ["macro", "code"], "initial": KICK,
-                                                  **{f"code{bit}": bits[bit] for bit in range(4)}},
-                                  control, ["high"], vdd=vdd)
-        except SimulationError:
-            return SOAK_C
-        return math.ceil(found["high"]) + DC_TO_TRANSIENT
+        trials = bisection_trials(FOLD_LOW, FOLD_HIGH, FOLD_STEP_C)
+        copies, sinks = self.readout_devices()
+        copy = " + ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_pmos[ids]" for name in copies)
+        sink = " + ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_nmos[ids]" for name in sinks)
+        if readout:
+            fixture = KICK + f"\nvcmpfix xdut.xoutput.cmp 0 dc {supply / 2}"
+            saves = " ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_pmos[ids]" for name in copies) + " " + \
+                " ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_nmos[ids]" for name in sinks)
+            solve = (f"  dc ikick 200n 0 -20n\n  let copies = abs({copy})\n  let sinks = abs({sink})\n"
+                     "  let icopy = copies[10]\n  let isink = sinks[10]\n"
+                     "  let hotnow = icopy lt isink\n  set vlast = \"$&hotnow\"\n"
+                     "  set clast = \"$&icopy\"\n  set slast = \"$&isink\"\n  destroy all\n")
+            hot = "$vlast > 0.5"
+        else:
+            fixture, saves = KICK, "v(xdut.vcmp)"
+            solve = ("  dc ikick 200n 0 -20n\n  let vend = v(xdut.vcmp)[10]\n  set vlast = \"$&vend\"\n"
+                     "  destroy all\n")
+            hot = f"$vlast > {supply / 2}"
+        control = (f"save {saves}\nlet low = {FOLD_LOW}\nlet high = {FOLD_HIGH}\nlet trial = -2\n"
+                   "let bad = 0\nlet copy_alive = 0\nlet sink_alive = 0\n"
+                   f"while trial < {trials}\n  let temp_c = ( low + high ) / 2\n"
+                   "  if trial = -2\n    let temp_c = low\n  end\n  if trial = -1\n    let temp_c = high\n  end\n"
+                   "  option temp=$&temp_c\n" + solve +
+                   f"  let reads_hot = 0\n  if {hot}\n    let reads_hot = 1\n  end\n"
+                   "  if trial = -2\n    if reads_hot = 1\n      let bad = 1\n    end\n"
+                   + ("      let copy_alive = $clast\n      let sink_alive = $slast\n" if readout else "") +
+                   "  end\n  if trial = -1\n    if reads_hot = 0\n      let bad = 1\n    end\n  end\n"
+                   "  if trial > -1\n    if reads_hot = 1\n      let high = temp_c\n    else\n      let low = temp_c\n"
+                   + ("      let copy_alive = $clast\n      let sink_alive = $slast\n" if readout else "") +
+                   "    end\n  end\n  let trial = trial + 1\nend\n"
+                   "if bad = 1\n  echo no fold in the range\nelse\n  let fold_c = high\n  print fold_c\nend\n")
+        wanted = ["fold_c"]
+        if readout:
+            control += (f"option temp={HOTTEST_C}\n" + solve.replace("  ", "") +
+                        "let copy_collapsed = $clast\nlet sink_collapsed = $slast\n"
+                        "print copy_alive sink_alive copy_collapsed sink_collapsed\n")
+            wanted += ["copy_alive", "sink_alive", "copy_collapsed", "sink_collapsed"]
+        found = self.simulate(f"fold{tag}", {"include": ["macro", "code"], "initial": fixture,
+                                             **{f"code{bit}": bits[bit] for bit in range(4)}},
+                              control, wanted, vdd=vdd)
+        return found
 
-    def trip(self, code, vdd=None, tag=""):
+    def readout_devices(self):
+        """The comparator's loop copies and sinks, by name, from the cts_output netlist simulated."""
+        text = Path(self.netlist).read_text()
+        body = re.search(r"(?ims)^\.subckt\s+cts_output\b(.*?)^\.ends", text)
+        if not body:
+            raise SimulationError("no cts_output subcircuit in the netlist")
+        copies = re.findall(r"(?im)^(xmcp\w*)\s", body[1])
+        sinks = re.findall(r"(?im)^(xmcn\w*)\s", body[1])
+        if not copies or not sinks:
+            raise SimulationError("cts_output has no loop copy (xmcp) or no sink (xmcn)")
+        return [name.lower() for name in copies], [name.lower() for name in sinks]
+
+    def trip(self, code, vdd=None, tag="", guess=None):
         """The least temperature on the 1 C grid that reads hot after reset and sample, searched from
-        the DC guess by transients; the guess only orders the runs, the transients decide."""
-        guess = self.dc_guess(code, vdd=vdd, tag=tag)
+        a guess (by default the DC fold) by transients; the guess only orders the runs."""
+        if guess is None:
+            guess = math.ceil(self.dc_fold(code, vdd=vdd, tag=tag)["fold_c"]) + DC_TO_TRANSIENT
         return trip_in_range(lambda temp: self.static(f"trip{tag}_{temp}", code, temp, vdd=vdd)["hot"],
                              guess, TRIP_LOW, TRIP_HIGH)
 
 
 def bench_trip(bench):
     code = bench.search()
-    trip = bench.trip(code)
+    fold = bench.dc_fold(code, readout=True)
+    trip = bench.trip(code, guess=math.ceil(fold["fold_c"]) + DC_TO_TRANSIENT)
+    offset = fold_offset(trip, fold["fold_c"])
+    fold_ratio, collapse_ratio = readout_ratios(fold["copy_alive"], fold["sink_alive"],
+                                                fold["copy_collapsed"], fold["sink_collapsed"])
     # two checks, halfway to 105 C and at 105 C; the figure is the highest one below the first that reads cool
     checks = sorted({temp for temp in ((trip + 105) // 2, 105) if temp > trip})
     top = trip
@@ -268,10 +389,26 @@ def bench_trip(bench):
         top = temp
     # R2: one degree below the trip, starting collapsed and with the hold at the hot level
     below = bench.static("hysteresis", code, trip - 1, start_hot=True)
+    # and at the low supply, one degree below its own DC fold, where the reset charge is least
+    low_fold = bench.dc_fold(code, vdd=1.08, tag="_low")["fold_c"]
+    low_temp = below_fold(low_fold)
+    below_low = bench.static("hysteresis_low", code, low_temp, vdd=1.08, start_hot=True)
     print(f"code = {code}")
     print(f"trip_c = {trip}")
+    print(f"fold_c = {fold['fold_c']:.2f}")
+    print(f"fold_offset_c = {offset:.2f}")
+    print(f"readout_copy_fold_na = {fold['copy_alive'] * 1e9:.2f}")
+    print(f"readout_sink_fold_na = {fold['sink_alive'] * 1e9:.2f}")
+    print(f"readout_copy_collapsed_na = {fold['copy_collapsed'] * 1e9:.3f}")
+    print(f"readout_sink_collapsed_na = {fold['sink_collapsed'] * 1e9:.2f}")
+    print(f"readout_fold_ratio = {fold_ratio:.3f}")
+    print(f"readout_collapse_ratio = {collapse_ratio:.3f}")
     print(f"hold_top_c = {top}")
+    print(f"hysteresis_c = {trip - 1}")
     print(f"hysteresis_cool = {0 if below['hot'] else 1}")
+    print(f"fold_low_supply_c = {low_fold:.2f}")
+    print(f"hysteresis_low_supply_c = {low_temp}")
+    print(f"hysteresis_low_supply_cool = {0 if below_low['hot'] else 1}")
 
 
 def bench_trim(bench):
@@ -326,10 +463,36 @@ def bench_loopfloor(bench):
 def bench_power(bench):
     code = bench.search()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    found = bench.static("power", code, temp, periods=10, extra_save="i(vsupa)",
-                         extra_meas="meas tran q_analog integ i(vsupa) from=5u to=1005u\n")
+    top, blocks = split_top((ROOT / "cells" / "cts_top.spice").read_text())
+    split = bench.folder / "macro_split.inc"
+    split.write_text(inline(ROOT / "benches" / "lib" / "macro.inc").replace(
+        inline(ROOT / "cells" / "cts_top.spice"), top))
+    half = bench.vdd / 2
+    last = 9 * PERIOD_US + 1
+    ammeters = " ".join(f"i(v.xdut.vdda_{block})" for block in blocks)
+    # the last period's phases by the sample block's own edges, each charge from the supply
+    meas = (f"meas tran q_analog integ i(vsupa) from=5u to=1005u\n"
+            f"meas tran smp_end when v(xdut.xsample.smp)={half} fall=1 td={last}u\n"
+            f"meas tran rst_end when v(xdut.xsample.rstb)={half} rise=1 td={last}u\n"
+            f"meas tran q_period integ i(vsupa) from={last}u to={last + PERIOD_US}u\n"
+            f"meas tran q_sample integ i(vsupa) from={last}u to=$&smp_end\n"
+            f"meas tran q_reset integ i(vsupa) from=$&smp_end to=$&rst_end\n" +
+            "".join(f"meas tran qb_{block} integ i(v.xdut.vdda_{block}) from=5u to=1005u\n" for block in blocks))
+    found = bench.static("power", code, temp, periods=10, include=["macro_split", "code"],
+                         extra_save=f"i(vsupa) {ammeters} v(xdut.xsample.smp) v(xdut.xsample.rstb)",
+                         extra_meas=meas)
+    # ngspice's source current is negative when it delivers
+    drawn = {name: -found[name] for name in ("q_period", "q_sample", "q_reset")}
+    settle = phase_charges(drawn["q_period"], drawn["q_sample"], drawn["q_reset"])
     print(f"code = {code}")
     print(f"iavg_ua = {-found['q_analog'] / 1000e-6 * 1e6:.4f}")
+    print(f"q_sample_pc = {drawn['q_sample'] * 1e12:.3f}")
+    print(f"q_reset_pc = {drawn['q_reset'] * 1e12:.3f}")
+    print(f"q_settle_pc = {settle * 1e12:.3f}")
+    print(f"sample_us = {(found['smp_end'] - last * 1e-6) * 1e6:.2f}")
+    print(f"reset_us = {(found['rst_end'] - found['smp_end']) * 1e6:.2f}")
+    for block in blocks:
+        print(f"i_{block}_na = {found['qb_' + block] / 1000e-6 * 1e9:.2f}")
 
 
 def bench_powerup(bench):

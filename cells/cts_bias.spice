@@ -23,4 +23,6 @@ xms s PBIAS VDDA VDDA sg13_lv_pmos w=0.5u l=4u       $ 15 nA: s high in about 5 
 xcs s VSS cap_cmim w=8u l=8u                         $ 95 fF; MIM, a MOS gate leaks 25 nA hot
 xi1 n s VDDA VDDA sg13_lv_pmos w=0.15u l=1u          $ both n and g needed to start
 xi2 g s VDDA VDDA sg13_lv_pmos w=0.15u l=1u          $ off at s = VDDA: pA
+
+.include cts_bias_wires.spice
 .ends

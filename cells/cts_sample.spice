@@ -45,18 +45,39 @@ xmg2n g2 g1 VSS VSS sg13_lv_nmos w=0.15u l=4u
 xmg3p nsd g2 VDDA VDDA sg13_lv_pmos w=0.15u l=4u
 xmg3n nsd g2 VSS VSS sg13_lv_nmos w=0.15u l=4u
 
-* rstb = nand(CLK, d, nsd)
+* RST length: a second ramp from the end of SMP, held at 0 V until db falls
+xmqs qs PBIAS VDDA VDDA sg13_lv_pmos w=1u l=4u      ; unit source
+xmqp ramp2 db qs VDDA sg13_lv_pmos w=0.3u l=0.13u
+xmqn ramp2 db VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcq ramp2 VSS cap_cmim w=8u l=8u                     ; 96 fF: RST about 3 us at tt, under 5 us at every corner
+
+* second detector, as the first; eb falls when RST is over
+xme1 nes PBIAS VDDA VDDA sg13_lv_pmos w=1u l=4u     ; unit source, mirror input
+xme2 net db nes VDDA sg13_lv_pmos w=0.3u l=0.13u
+xme3 ne e net VDDA sg13_lv_pmos w=0.3u l=0.13u      ; mirror only from the end of SMP to the trip
+xme4 ne ne VSS VSS sg13_lv_nmos w=0.3u l=1u         ; diode
+xmq1 eb ramp2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xmq2 eb ramp2 en VSS sg13_lv_nmos w=0.3u l=0.13u
+xmq3 en ne VSS VSS sg13_lv_nmos w=0.3u l=1u         ; 30 nA starve
+xmq4 eb e ek VSS sg13_lv_nmos w=0.3u l=0.13u        ; keeper
+xmq5 ek CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; released while CLK low
+xmq6p e eb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xmq6n e eb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* rstb = nand(CLK, d, nsd, eb)
 xmr1p rstb CLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xmr2p rstb d VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xmr3p rstb nsd VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xmr4p rstb eb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xmr1n rstb CLK r1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmr2n r1 d r2 VSS sg13_lv_nmos w=0.3u l=0.13u
-xmr3n r2 nsd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmr3n r2 nsd r3 VSS sg13_lv_nmos w=0.3u l=0.13u
+xmr4n r3 eb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* reset injection: three units, T switch into VB
-xmi1 ri PBIAS VDDA VDDA sg13_lv_pmos w=1u l=4u      ; unit source
-xmi2 ri PBIAS VDDA VDDA sg13_lv_pmos w=1u l=4u      ; unit source
-xmi3 ri PBIAS VDDA VDDA sg13_lv_pmos w=1u l=4u      ; unit source, 90 nA in all
+* reset injection: 15 units' width for the RST time, T switch into VB
+* Sized for twice the charge that lifts VN from 0 V to point A at ss, 1.08 V, 76 C, code 3
+* (0.48 pC); scales with the gate area on VN, so retune by this width.
+xmi ri PBIAS VDDA VDDA sg13_lv_pmos w=15u l=4u
 xmt1 rt rstb ri VDDA sg13_lv_pmos w=0.3u l=0.13u
 xmt2 VB rstb rt VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; off with vds near 0
 xmt3 rt rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; grounds rt while RST low
@@ -79,4 +100,6 @@ xmk2p m hb k1 VDDA sg13_lv_pmos w=0.15u l=0.13u
 xmk2n m hb k2 VSS sg13_lv_nmos w=0.15u l=0.13u
 xmk1n k2 smpb k3 VSS sg13_lv_nmos w=0.15u l=0.13u
 xmk0n k3 nsd VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+.include cts_sample_wires.spice
 .ends cts_sample

@@ -114,5 +114,107 @@ class TrimRule(unittest.TestCase):
         self.assertEqual(macro.exhaustive_code([True] * 16), 15)
 
 
+class FoldOffset(unittest.TestCase):
+    def test_known_offset(self):
+        self.assertAlmostEqual(macro.fold_offset(86, 84.7), 1.3)
+        self.assertAlmostEqual(macro.fold_offset(84, 84.7), -0.7)
+
+    def test_order_matters(self):
+        self.assertNotAlmostEqual(macro.fold_offset(86, 84), macro.fold_offset(84, 86))
+
+    def test_missing_fails(self):
+        for trip, fold in ((None, 80.0), (86, None), (86, float("nan"))):
+            with self.assertRaises(macro.SimulationError):
+                macro.fold_offset(trip, fold)
+
+
+class BelowFold(unittest.TestCase):
+    def test_known_temperatures(self):
+        self.assertEqual(macro.below_fold(84.7), 83)
+        self.assertEqual(macro.below_fold(84.05), 83)
+        self.assertEqual(macro.below_fold(85.0), 84)
+
+    def test_at_least_one_degree_and_less_than_two(self):
+        for tenth in range(700, 900):
+            fold = tenth / 10
+            self.assertGreaterEqual(fold - macro.below_fold(fold), 1)
+            self.assertLess(fold - macro.below_fold(fold), 2)
+
+    def test_missing_fails(self):
+        with self.assertRaises(macro.SimulationError):
+            macro.below_fold(None)
+
+
+class BisectionTrials(unittest.TestCase):
+    def test_known_counts(self):
+        self.assertEqual(macro.bisection_trials(30.0, 130.0, 0.1), 10)
+        self.assertEqual(macro.bisection_trials(40.0, 120.0, 0.3125), 8)
+        self.assertLessEqual(100 / 2 ** macro.bisection_trials(30.0, 130.0, 0.1), 0.1)
+
+    def test_empty_range_fails(self):
+        with self.assertRaises(ValueError):
+            macro.bisection_trials(130.0, 30.0, 0.1)
+        with self.assertRaises(ValueError):
+            macro.bisection_trials(30.0, 130.0, 0)
+
+
+class ReadoutRatios(unittest.TestCase):
+    def test_known_ratios(self):
+        fold, collapse = macro.readout_ratios(60e-9, 20e-9, 4e-9, 20e-9)
+        self.assertAlmostEqual(fold, 3.0)
+        self.assertAlmostEqual(collapse, 5.0)
+
+    def test_unequal_values_in_both_orders(self):
+        fold, collapse = macro.readout_ratios(40e-9, 20e-9, 10e-9, 30e-9)
+        self.assertAlmostEqual(fold, 2.0)
+        self.assertAlmostEqual(collapse, 3.0)
+        fold, collapse = macro.readout_ratios(20e-9, 40e-9, 30e-9, 10e-9)
+        self.assertAlmostEqual(fold, 0.5)
+        self.assertAlmostEqual(collapse, 1 / 3)
+
+    def test_missing_or_signed_fails(self):
+        for values in ((None, 1e-9, 1e-9, 1e-9), (1e-9, -1e-9, 1e-9, 1e-9), (1e-9, 1e-9, 0.0, 1e-9),
+                       (1e-9, 1e-9, 1e-9, float("nan"))):
+            with self.assertRaises(macro.SimulationError):
+                macro.readout_ratios(*values)
+
+
+class PhaseCharges(unittest.TestCase):
+    def test_known_settle(self):
+        self.assertAlmostEqual(macro.phase_charges(40e-12, 3e-12, 7e-12), 30e-12)
+
+    def test_phases_larger_than_period_fail(self):
+        with self.assertRaises(macro.SimulationError):
+            macro.phase_charges(10e-12, 3e-12, 8e-12)
+
+    def test_sign_or_missing_fails(self):
+        for values in ((-40e-12, 3e-12, 7e-12), (40e-12, -3e-12, 7e-12), (40e-12, 3e-12, None)):
+            with self.assertRaises(macro.SimulationError):
+                macro.phase_charges(*values)
+
+
+class SplitTop(unittest.TestCase):
+    TOP = (".subckt cts_top VDDA VDD VSS CLK HOTR\n* leaves\nxbias VDDA VSS PBIAS cts_bias\n"
+           "xoutput VDDA VDD VSS PBIAS VP VCMP VHOLD HOTR cts_output\n.ends cts_top\n")
+
+    def test_each_block_on_its_ammeter(self):
+        text, blocks = macro.split_top(self.TOP)
+        self.assertEqual(blocks, ["bias", "output"])
+        self.assertIn("vdda_bias VDDA vdda_bias_in 0", text)
+        self.assertIn("xbias vdda_bias_in VSS PBIAS cts_bias", text)
+        self.assertIn("xoutput vdda_output_in VDD VSS PBIAS VP VCMP VHOLD HOTR cts_output", text)
+        self.assertTrue(text.startswith(".subckt cts_top VDDA VDD VSS CLK HOTR"))
+
+    def test_the_committed_top_splits(self):
+        text = (Path(__file__).resolve().parent.parent / "cells" / "cts_top.spice").read_text()
+        self.assertEqual(sorted(macro.split_top(text)[1]), ["bias", "core", "output", "sample"])
+
+    def test_block_off_vdda_fails(self):
+        with self.assertRaises(macro.SimulationError):
+            macro.split_top(self.TOP.replace("xbias VDDA", "xbias VDD"))
+        with self.assertRaises(macro.SimulationError):
+            macro.split_top("xbias VDDA VSS PBIAS cts_bias\n")
+
+
 if __name__ == "__main__":
     unittest.main()

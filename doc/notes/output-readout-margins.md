@@ -1,0 +1,9 @@
+# Readout: the two margins cannot both reach 2 on the present core
+
+**Failure.** The loop-current readout (five copies of one M2 leg on VP against an NMOS sink from PBIAS) has two margins: the loop copies over the sink just below the DC fold, and the sink over the copies with the loop collapsed at 105 C. With the sink at 2/3 of a unit current, DC solves of the macro with the kick into VB (comparator input held at half the supply, 1.2 V) read 1.97 and 10.7 at tt (code 8, fold 74.6 C), 1.50 and 62 at ss (code 3, fold 78.0 C), and 3.07 and 2.55 at ff (code 15, fold 65.9 C).
+
+**Cause.** A change of the sink ratio trades one margin against the other, so only their product is fixed by the design: the fold current at ss over the collapsed current at ff and 105 C (7.75 against 3.83 nA a leg), times the sink's own rise from ss at the fold to ff at 105 C (25.8 to 48.9 nA). That product is 3.8 on this core, below the 4 that two margins of 2 need. The leakage-held collapsed state at ff (doc/notes/core-mirror-ratio.md) sets the one end, the least fold current at ss the other.
+
+**Fix.** The sink is half a unit current (a diode of two units, one sink unit), near the geometric middle: by the figures above about 2.0 at ss and 1.9 at ff. Five copies keep the sink above 20 nA at 105 C at every corner (row bias_floor). The margins are printed by the trip bench at the trimmed code (readout_fold_ratio, readout_collapse_ratio) and must be read again whenever the core changes; the product moves only with the core (its collapsed current at ff, its fold current at ss).
+
+**Note.** The sink's current depends strongly on its drain voltage (31.5 nA at 1.08 V against 27.8 nA in its reference leg at ss, 105 C, with a 2/3 ratio), so the margins are read with the comparator's node held at half the supply, where the inverter after it decides.
