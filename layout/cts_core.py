@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 PORTS = ["VDDA", "VSS", "VB", "VN", "VP", "CODE0", "CODE1", "CODE2", "CODE3"]
 
 # GDS layers
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 PIN, TEXT = 2, 25
@@ -44,7 +44,7 @@ SOURCE_TRACKS = 0.6
 # periphery
 DEVICE_GAP = 1.2
 WELL_MARGIN = 0.6        # NWell around P devices
-WELL_SPACE = 1.2         # NWell to N devices
+SECTION_GAP = 3.0        # P devices to N devices, across the NWell edge
 CHANNEL_MARGIN = 1.0
 
 
@@ -186,8 +186,7 @@ class Drawing:
             active = cell.dbbox_per_layer(self.layer(ACTIV))
             self.devices[key] = {"cell": cell, "strips": [((x1 + x2) / 2, y1, y2) for x1, y1, x2, y2 in strips],
                                  "fingers": [(x1, x2) for x1, _, x2, _ in poly], "poly_top": max(y2 for *_, y2 in poly),
-                                 "poly_bottom": min(y1 for _, y1, _, _ in poly), "active": active,
-                                 "width": width, "p": kind == "pmos"}
+                                 "poly_bottom": min(y1 for _, y1, _, _ in poly), "active": active}
         return self.devices[key]
 
     def place(self, device, x, y):
@@ -517,7 +516,7 @@ def draw_periphery(drawing, p_items, n_items, x0, y0):
             x = origin + high + DEVICE_GAP
         right = x - DEVICE_GAP
         sections.append((left, right, well))
-        x += 3.0
+        x += SECTION_GAP
 
     # ties under each section, and the well over the P devices
     top = y0 + max(gate_pad_height(entry["device"]) + 0.3 for entry in p_items + n_items)
@@ -536,14 +535,14 @@ def draw_periphery(drawing, p_items, n_items, x0, y0):
             stubs.append((snap(left - 0.5), snap(tap_y + TIE_WIDTH / 2), "VSS"))
     for stub_x, stub_y, _ in stubs:
         drawing.stack(stub_x, stub_y, 4)
-    return stubs, x0, x - 3.0, top
+    return stubs, x0, x - SECTION_GAP, top
 
 
 def periphery_width(p_items, n_items):
     width = 0.0
     for items in (p_items, n_items):
         if items:
-            width += sum(span(entry["device"])[1] - span(entry["device"])[0] + DEVICE_GAP for entry in items) + 3.0
+            width += sum(span(entry["device"])[1] - span(entry["device"])[0] + DEVICE_GAP for entry in items) + SECTION_GAP
     return width
 
 
