@@ -41,8 +41,12 @@ DC_TO_TRANSIENT = 1
 # or cool at the top has no fold in it, and the bench fails.
 FOLD_LOW, FOLD_HIGH, FOLD_STEP_C = 30.0, 130.0, 0.1
 
-# The readout's collapsed current is read here, the hottest point of the range.
+# The readout's collapsed current is read here, the hottest point of the range. The loop counts as
+# collapsed at a lower temperature when its copies carry less than COLLAPSED_FACTOR times that current:
+# at ff the collapsed loop keeps a leakage-held current that rises a little towards the fold (3.8 nA a
+# leg at 105 C, 5 nA at 66 C), while point A carries 20 nA a leg or more.
 HOTTEST_C = 105
+COLLAPSED_FACTOR = 2
 
 # Where the transient trip search runs; it fails if the macro reads hot at the bottom or cool at
 # the top, so the range only has to hold every trip that a bench should report.
@@ -186,15 +190,19 @@ def below_fold(fold):
     return math.floor(fold - 1)
 
 
-def readout_ratios(copy_alive, sink_alive, copy_collapsed, sink_collapsed):
-    """The readout's two margins from magnitudes of current: the loop copy over the sink just below the
-    fold, and the sink over the loop copy collapsed. Each must be at least 2."""
-    values = {"copy_alive": copy_alive, "sink_alive": sink_alive,
-              "copy_collapsed": copy_collapsed, "sink_collapsed": sink_collapsed}
-    for name, value in values.items():
-        if value is None or not math.isfinite(value) or value <= 0:
-            raise SimulationError(f"readout current {name} is {value}, not a positive current")
-    return copy_alive / sink_alive, sink_collapsed / copy_collapsed
+def readout_ratios(copy_alive, sink_alive, collapsed):
+    """The readout's two margins from magnitudes of current: the loop copies over the sink at the last
+    point on A, and the least of the sink over the copies at each collapsed point, given as (copy, sink)
+    pairs. Each must be at least 2."""
+    pairs = [("alive", copy_alive, sink_alive)] + [(f"collapsed {index}", copy, sink)
+                                                   for index, (copy, sink) in enumerate(collapsed)]
+    if len(pairs) < 2:
+        raise SimulationError("no collapsed point to read the readout's margin at")
+    for name, copy, sink in pairs:
+        for value in (copy, sink):
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise SimulationError(f"readout current {value} at the {name} point is not a positive current")
+    return copy_alive / sink_alive, min(sink / copy for copy, sink in collapsed)
 
 
 def phase_charges(total, sample, reset):
@@ -303,54 +311,48 @@ class Bench:
         found["hot"] = found["hotr_level"] > supply / 2
         return found
 
-    def dc_fold(self, code, vdd=None, tag="", readout=False):
-        """The DC fold of a code by the trim sweep's method: a kick into VB swept to zero, which leaves
-        only point A, and bisection to FOLD_STEP_C. With readout, the comparator's input is held at
-        half the supply (a bench fixture) and the fold is where the loop copies fall below the sink;
-        the copies and sink are read at the last cool point and, collapsed, at HOTTEST_C."""
+    def dc_fold(self, code, vdd=None, tag=""):
+        """The DC fold of a code, where the loop loses point A, by the trim sweep's method: a kick into
+        VB swept to zero, which leaves only point A, and bisection to FOLD_STEP_C. The comparator's
+        input is held at half the supply (a bench fixture), and the loop counts as collapsed when its
+        copies carry less than COLLAPSED_FACTOR times their current at HOTTEST_C, where it has
+        collapsed; the sink plays no part, so the readout's margins are read at the fold: copies and
+        sink at the last point on A, at the first point past the fold, and at HOTTEST_C."""
         supply = self.vdd if vdd is None else vdd
         bits = code_bits(code)
         trials = bisection_trials(FOLD_LOW, FOLD_HIGH, FOLD_STEP_C)
         copies, sinks = self.readout_devices()
         copy = " + ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_pmos[ids]" for name in copies)
         sink = " + ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_nmos[ids]" for name in sinks)
-        if readout:
-            fixture = KICK + f"\nvcmpfix xdut.xoutput.cmp 0 dc {supply / 2}"
-            saves = " ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_pmos[ids]" for name in copies) + " " + \
-                " ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_nmos[ids]" for name in sinks)
-            solve = (f"  dc ikick 200n 0 -20n\n  let copies = abs({copy})\n  let sinks = abs({sink})\n"
-                     "  let icopy = copies[10]\n  let isink = sinks[10]\n"
-                     "  let hotnow = icopy lt isink\n  set vlast = \"$&hotnow\"\n"
-                     "  set clast = \"$&icopy\"\n  set slast = \"$&isink\"\n  destroy all\n")
-            hot = "$vlast > 0.5"
-        else:
-            fixture, saves = KICK, "v(xdut.vcmp)"
-            solve = ("  dc ikick 200n 0 -20n\n  let vend = v(xdut.vcmp)[10]\n  set vlast = \"$&vend\"\n"
-                     "  destroy all\n")
-            hot = f"$vlast > {supply / 2}"
-        control = (f"save {saves}\nlet low = {FOLD_LOW}\nlet high = {FOLD_HIGH}\nlet trial = -2\n"
+        fixture = KICK + f"\nvcmpfix xdut.xoutput.cmp 0 dc {supply / 2}"
+        saves = " ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_pmos[ids]" for name in copies) + " " + \
+            " ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_nmos[ids]" for name in sinks)
+        solve = (f"dc ikick 200n 0 -20n\nlet copies = abs({copy})\nlet sinks = abs({sink})\n"
+                 "let icopy = copies[10]\nlet isink = sinks[10]\n"
+                 "set clast = \"$&icopy\"\nset slast = \"$&isink\"\ndestroy all\n")
+        control = (f"save {saves}\noption temp={HOTTEST_C}\n" + solve +
+                   "let copy_collapsed = $clast\nlet sink_collapsed = $slast\n"
+                   f"let limit = {COLLAPSED_FACTOR} * copy_collapsed\n"
+                   f"let low = {FOLD_LOW}\nlet high = {FOLD_HIGH}\nlet trial = -2\n"
                    "let bad = 0\nlet copy_alive = 0\nlet sink_alive = 0\n"
                    f"while trial < {trials}\n  let temp_c = ( low + high ) / 2\n"
                    "  if trial = -2\n    let temp_c = low\n  end\n  if trial = -1\n    let temp_c = high\n  end\n"
-                   "  option temp=$&temp_c\n" + solve +
-                   f"  let reads_hot = 0\n  if {hot}\n    let reads_hot = 1\n  end\n"
+                   "  option temp=$&temp_c\n" + "".join("  " + line + "\n" for line in solve.strip().split("\n")) +
+                   "  let reads_hot = 0\n  if $clast < limit\n    let reads_hot = 1\n  end\n"
                    "  if trial = -2\n    if reads_hot = 1\n      let bad = 1\n    end\n"
-                   + ("      let copy_alive = $clast\n      let sink_alive = $slast\n" if readout else "") +
+                   "    let copy_alive = $clast\n    let sink_alive = $slast\n"
                    "  end\n  if trial = -1\n    if reads_hot = 0\n      let bad = 1\n    end\n  end\n"
-                   "  if trial > -1\n    if reads_hot = 1\n      let high = temp_c\n    else\n      let low = temp_c\n"
-                   + ("      let copy_alive = $clast\n      let sink_alive = $slast\n" if readout else "") +
+                   "  if trial = -1\n    let copy_gone = $clast\n    let sink_gone = $slast\n  end\n"
+                   "  if trial > -1\n    if reads_hot = 1\n      let high = temp_c\n"
+                   "      let copy_gone = $clast\n      let sink_gone = $slast\n    else\n      let low = temp_c\n"
+                   "      let copy_alive = $clast\n      let sink_alive = $slast\n"
                    "    end\n  end\n  let trial = trial + 1\nend\n"
-                   "if bad = 1\n  echo no fold in the range\nelse\n  let fold_c = high\n  print fold_c\nend\n")
-        wanted = ["fold_c"]
-        if readout:
-            control += (f"option temp={HOTTEST_C}\n" + solve.replace("  ", "") +
-                        "let copy_collapsed = $clast\nlet sink_collapsed = $slast\n"
-                        "print copy_alive sink_alive copy_collapsed sink_collapsed\n")
-            wanted += ["copy_alive", "sink_alive", "copy_collapsed", "sink_collapsed"]
-        found = self.simulate(f"fold{tag}", {"include": ["macro", "code"], "initial": fixture,
-                                             **{f"code{bit}": bits[bit] for bit in range(4)}},
-                              control, wanted, vdd=vdd)
-        return found
+                   "if bad = 1\n  echo no fold in the range\nelse\n  let fold_c = high\n  print fold_c\n"
+                   "  print copy_alive sink_alive copy_gone sink_gone copy_collapsed sink_collapsed\nend\n")
+        wanted = ["fold_c", "copy_alive", "sink_alive", "copy_gone", "sink_gone", "copy_collapsed", "sink_collapsed"]
+        return self.simulate(f"fold{tag}", {"include": ["macro", "code"], "initial": fixture,
+                                            **{f"code{bit}": bits[bit] for bit in range(4)}},
+                             control, wanted, vdd=vdd)
 
     def readout_devices(self):
         """The comparator's loop copies and sinks, by name, from the cts_output netlist simulated."""
@@ -375,11 +377,12 @@ class Bench:
 
 def bench_trip(bench):
     code = bench.search()
-    fold = bench.dc_fold(code, readout=True)
+    fold = bench.dc_fold(code)
     trip = bench.trip(code, guess=math.ceil(fold["fold_c"]) + DC_TO_TRANSIENT)
     offset = fold_offset(trip, fold["fold_c"])
     fold_ratio, collapse_ratio = readout_ratios(fold["copy_alive"], fold["sink_alive"],
-                                                fold["copy_collapsed"], fold["sink_collapsed"])
+                                                [(fold["copy_gone"], fold["sink_gone"]),
+                                                 (fold["copy_collapsed"], fold["sink_collapsed"])])
     # two checks, halfway to 105 C and at 105 C; the figure is the highest one below the first that reads cool
     checks = sorted({temp for temp in ((trip + 105) // 2, 105) if temp > trip})
     top = trip
@@ -399,6 +402,8 @@ def bench_trip(bench):
     print(f"fold_offset_c = {offset:.2f}")
     print(f"readout_copy_fold_na = {fold['copy_alive'] * 1e9:.2f}")
     print(f"readout_sink_fold_na = {fold['sink_alive'] * 1e9:.2f}")
+    print(f"readout_copy_past_fold_na = {fold['copy_gone'] * 1e9:.3f}")
+    print(f"readout_sink_past_fold_na = {fold['sink_gone'] * 1e9:.2f}")
     print(f"readout_copy_collapsed_na = {fold['copy_collapsed'] * 1e9:.3f}")
     print(f"readout_sink_collapsed_na = {fold['sink_collapsed'] * 1e9:.2f}")
     print(f"readout_fold_ratio = {fold_ratio:.3f}")

@@ -160,21 +160,24 @@ class BisectionTrials(unittest.TestCase):
 
 class ReadoutRatios(unittest.TestCase):
     def test_known_ratios(self):
-        fold, collapse = macro.readout_ratios(60e-9, 20e-9, 4e-9, 20e-9)
+        fold, collapse = macro.readout_ratios(60e-9, 20e-9, [(4e-9, 20e-9)])
         self.assertAlmostEqual(fold, 3.0)
         self.assertAlmostEqual(collapse, 5.0)
 
-    def test_unequal_values_in_both_orders(self):
-        fold, collapse = macro.readout_ratios(40e-9, 20e-9, 10e-9, 30e-9)
-        self.assertAlmostEqual(fold, 2.0)
-        self.assertAlmostEqual(collapse, 3.0)
-        fold, collapse = macro.readout_ratios(20e-9, 40e-9, 30e-9, 10e-9)
+    def test_least_collapse_margin_in_both_orders(self):
+        for points in ([(10e-9, 30e-9), (5e-9, 40e-9)], [(5e-9, 40e-9), (10e-9, 30e-9)]):
+            fold, collapse = macro.readout_ratios(40e-9, 20e-9, points)
+            self.assertAlmostEqual(fold, 2.0)
+            self.assertAlmostEqual(collapse, 3.0)
+
+    def test_swapped_currents_read_below_one(self):
+        fold, collapse = macro.readout_ratios(20e-9, 40e-9, [(30e-9, 10e-9)])
         self.assertAlmostEqual(fold, 0.5)
         self.assertAlmostEqual(collapse, 1 / 3)
 
     def test_missing_or_signed_fails(self):
-        for values in ((None, 1e-9, 1e-9, 1e-9), (1e-9, -1e-9, 1e-9, 1e-9), (1e-9, 1e-9, 0.0, 1e-9),
-                       (1e-9, 1e-9, 1e-9, float("nan"))):
+        for values in ((None, 1e-9, [(1e-9, 1e-9)]), (1e-9, -1e-9, [(1e-9, 1e-9)]), (1e-9, 1e-9, [(0.0, 1e-9)]),
+                       (1e-9, 1e-9, [(1e-9, 1e-9), (1e-9, float("nan"))]), (1e-9, 1e-9, [])):
             with self.assertRaises(macro.SimulationError):
                 macro.readout_ratios(*values)
 
