@@ -321,11 +321,15 @@ def draw_array(drawing, array_chains, y0, row_width):
     if any(chain["fingers"] != fingers for chain in runs_m6):
         sys.exit("cts_core.py: M6 devices differ in finger count")
 
+    # the ring's side columns hold one gate of the unit, which is all that faces the array
+    end = drawing.device(sample["model"], sample["w"], sample["l"], 1)
     strips = unit["strips"]
     string_width = unit["active"].width()
+    end_width = end["active"].width()
     pad_y = gate_pad_height(unit)
     row_pitch = snap(pad_y + CONT_SIZE / 2 + POLY_OVER_CONT + 0.03 + ROW_SPACE - unit["poly_bottom"])
     column_pitch = snap(string_width + COLUMN_GAP)
+    array_width = lambda columns: columns * column_pitch + 2 * (end_width + COLUMN_GAP) + COLUMN_GAP
 
     # the column count that gives the core the least area over the periphery row
     best = None
@@ -334,31 +338,32 @@ def draw_array(drawing, array_chains, y0, row_width):
     edge = 1 if band else 0
     for columns in (1, 3, 5, 7, 9):
         rows, ties, plan = plan_array(strings_m5, runs_m6, fingers, columns, band)
-        area = max((columns + 2) * column_pitch, row_width) * ((rows + 2 + 2 * edge) * row_pitch + 30.0)
+        area = max(array_width(columns), row_width) * ((rows + 2 + 2 * edge) * row_pitch + 30.0)
         if best is None or area < best[0]:
             best = (area, columns, rows, ties, plan)
     _, columns, rows, ties, plan = best
     if edge:
         ties = ties | {-2, rows + 1}
 
-    stub_y = 0.0
     middle = (strips[0][1] + strips[0][2]) / 2
     tracks = {}          # (column, net) -> x
     tops = {}            # x -> (top y, net)
-    tags_in_column = defaultdict(list)
+    ring = lambda column: column in (-1, columns)
+    left_of = lambda column: snap(end_width + COLUMN_GAP + column * column_pitch) if column >= 0 else 0.0
+    right_end = left_of(columns) + end_width
 
     def track(column, net, side):
         if (column, net) not in tracks:
-            x0 = (column + 1) * column_pitch
+            x0 = left_of(column)
+            own = end if ring(column) else unit
+            middle_x = x0 + own["active"].width() / 2
             taken = [x for (c, _), x in tracks.items() if c == column]
             if side == "drain":
-                x = x0 + strips[0][0] + DRAIN_TRACKS + PITCH * sum(1 for t in taken if t < x0 + string_width / 2)
-                limit = x0 + strips[1][0] - 0.5
-                ok = x < limit
+                x = x0 + own["strips"][0][0] + DRAIN_TRACKS + PITCH * sum(1 for t in taken if t < middle_x)
+                ok = x < x0 + own["strips"][1][0] - 0.5
             else:
-                x = x0 + strips[-1][0] - SOURCE_TRACKS - PITCH * sum(1 for t in taken if t > x0 + string_width / 2)
-                limit = x0 + strips[-2][0] + 0.5
-                ok = x > limit
+                x = x0 + own["strips"][-1][0] - SOURCE_TRACKS - PITCH * sum(1 for t in taken if t > middle_x)
+                ok = x > x0 + own["strips"][-2][0] + 0.5
             if not ok:
                 sys.exit(f"cts_core.py: column {column} of the array has more nets than tracks")
             tracks[(column, net)] = snap(x)
@@ -377,24 +382,25 @@ def draw_array(drawing, array_chains, y0, row_width):
 
     for column in range(-1, columns + 1):
         for row in range(-1 - edge, rows + 1 + edge):
-            x = (column + 1) * column_pitch
+            x = left_of(column)
             y = y0 + (row + 1 + edge) * row_pitch - unit["poly_bottom"]
+            own = end if ring(column) else unit
             if row in ties:
                 # tie row: a strip between the column ties, on the column's VSS track
-                width = snap(column_pitch - COLUMN_GAP + 0.2)
+                width = snap(own["active"].width() + 0.2)
                 drawing.place({"cell": row_tie(drawing, width)}, x - 0.1, y + middle - TIE_WIDTH / 2)
                 gate_x = track(column, "VSS", "source")
                 drawing.via(1, gate_x, y + middle, upper=False)
                 reach(gate_x, y + middle, "VSS")
                 continue
-            drawing.place(unit, x, y)
+            drawing.place(own, x, y)
             chain = plan.get((column, row))
             if chain is None:
                 # dummy: every strip and the gate on VSS
-                drawing.box(METAL[1], x + strips[0][0], y + middle - 0.15, x + strips[-1][0], y + middle + 0.15)
-                connect(x + strips[-1][0], y, "VSS", column, "source")
+                drawing.box(METAL[1], x + own["strips"][0][0], y + middle - 0.15, x + own["strips"][-1][0], y + middle + 0.15)
+                connect(x + own["strips"][-1][0], y, "VSS", column, "source")
                 gate_x = track(column, "VSS", "source")
-                drawing.gate_bar(unit, x, y, gate_x, y + pad_y)
+                drawing.gate_bar(own, x, y, gate_x, y + pad_y)
                 drawing.via(1, gate_x, y + pad_y, upper=False)
                 reach(gate_x, y + pad_y, "VSS")
                 continue
@@ -417,14 +423,14 @@ def draw_array(drawing, array_chains, y0, row_width):
     # substrate tie strips between the columns
     height = (rows + 2 + 2 * edge) * row_pitch
     tie = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": um(TIE_WIDTH), "l": um(snap(height - 0.4))})
-    for gap in range(columns + 3):
-        x = snap(gap * column_pitch - COLUMN_GAP / 2 - TIE_WIDTH / 2)
+    for gap in [left_of(column) - COLUMN_GAP / 2 for column in range(-1, columns + 1)] + [right_end + COLUMN_GAP / 2]:
+        x = snap(gap - TIE_WIDTH / 2)
         drawing.place({"cell": tie}, x, y0 + 0.2)
         drawing.via(1, x + TIE_WIDTH / 2, y0 + 0.6, upper=False)
         reach(snap(x + TIE_WIDTH / 2), y0 + 0.6, "VSS")
 
     stubs = [(x, top, net) for x, (top, net) in tops.items()]
-    box = (-COLUMN_GAP, y0, (columns + 2) * column_pitch, y0 + height)
+    box = (-COLUMN_GAP, y0, right_end + COLUMN_GAP, y0 + height)
     return stubs, box, {"columns": columns, "rows": rows, "plan": plan, "column_pitch": column_pitch, "row_pitch": row_pitch}
 
 
