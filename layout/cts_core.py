@@ -42,7 +42,7 @@ DRAIN_TRACKS = 0.6       # first track from a string's drain end
 SOURCE_TRACKS = 0.6
 
 # periphery
-DEVICE_GAP = 1.2
+DEVICE_GAP = 0.8
 WELL_MARGIN = 0.6        # NWell around P devices
 SECTION_GAP = 3.0        # P devices to N devices, across the NWell edge
 CHANNEL_MARGIN = 1.0
