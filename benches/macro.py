@@ -37,16 +37,16 @@ INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 # two of the DC fold. The guess only orders the runs.
 DC_TO_TRANSIENT = 1
 
-# The DC fold is bisected on this range to FOLD_STEP_C or finer; a code that reads hot at the bottom
-# or cool at the top has no fold in it, and the bench fails.
-FOLD_LOW, FOLD_HIGH, FOLD_STEP_C = 30.0, 130.0, 0.1
-
-# The readout's collapsed current is read here, the hottest point of the range. The loop counts as
+# The readout's collapsed current is read at HOTTEST_C, the top of the fold's range. The loop counts as
 # collapsed at a lower temperature when its copies carry less than COLLAPSED_FACTOR times that current:
 # at ff the collapsed loop keeps a leakage-held current that rises a little towards the fold (3.8 nA a
 # leg at 105 C, 5 nA at 66 C), while point A carries 20 nA a leg or more.
 HOTTEST_C = 105
 COLLAPSED_FACTOR = 2
+
+# The DC fold is bisected on (FOLD_LOW, HOTTEST_C] to FOLD_STEP_C or finer. A code whose loop is collapsed
+# at the bottom, or whose comparator reads cool at the top, has no fold in it, and the bench fails.
+FOLD_LOW, FOLD_STEP_C = 30.0, 0.1
 
 # Where the transient trip search runs; it fails if the macro reads hot at the bottom or cool at
 # the top, so the range only has to hold every trip that a bench should report.
@@ -320,7 +320,7 @@ class Bench:
         sink at the last point on A, at the first point past the fold, and at HOTTEST_C."""
         supply = self.vdd if vdd is None else vdd
         bits = code_bits(code)
-        trials = bisection_trials(FOLD_LOW, FOLD_HIGH, FOLD_STEP_C)
+        trials = bisection_trials(FOLD_LOW, HOTTEST_C, FOLD_STEP_C)
         copies, sinks = self.readout_devices()
         copy = " + ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_pmos[ids]" for name in copies)
         sink = " + ".join(f"@n.xdut.xoutput.{name}.nsg13_lv_nmos[ids]" for name in sinks)
@@ -333,8 +333,8 @@ class Bench:
         control = (f"save {saves}\noption temp={HOTTEST_C}\n" + solve +
                    "let copy_collapsed = $clast\nlet sink_collapsed = $slast\n"
                    f"let limit = {COLLAPSED_FACTOR} * copy_collapsed\n"
-                   f"let low = {FOLD_LOW}\nlet high = {FOLD_HIGH}\nlet trial = -2\n"
-                   "let bad = 0\nlet copy_alive = 0\nlet sink_alive = 0\n"
+                   f"let low = {FOLD_LOW}\nlet high = {HOTTEST_C}\nlet trial = -2\n"
+                   "let bad = 0\nif copy_collapsed > sink_collapsed\n  let bad = 1\n  echo the comparator reads cool at the top\nend\nlet copy_alive = 0\nlet sink_alive = 0\n"
                    f"while trial < {trials}\n  let temp_c = ( low + high ) / 2\n"
                    "  if trial = -2\n    let temp_c = low\n  end\n  if trial = -1\n    let temp_c = high\n  end\n"
                    "  option temp=$&temp_c\n" + "".join("  " + line + "\n" for line in solve.strip().split("\n")) +

@@ -6,4 +6,6 @@
 
 **Fix.** The sink is half a unit current (a diode of two units, one sink unit), near the geometric middle: by the figures above about 2.0 at ss and 1.9 at ff. Five copies keep the sink above 20 nA at 105 C at every corner (row bias_floor). The margins are printed by the trip bench at the trimmed code (readout_fold_ratio, readout_collapse_ratio) and must be read again whenever the core changes; the product moves only with the core (its collapsed current at ff, its fold current at ss).
 
+**Later.** The fold's bisection was first steered by the comparator itself (copies below the sink), and at ff it stopped on the collapsed branch: just past the fold (code 15, 65.94 C) the leakage-held loop still carries 25.4 nA in five legs, against 19.2 nA at 105 C, and the sink 25.3 nA. So the tightest collapsed margin at ff is right after the fold, 0.99, not at 105 C (1.72). The trip bench now finds the fold by the loop alone (copies below twice their current at 105 C) and prints the least of the two collapsed margins. On this core the product of the fold margin at ss (1.93, 36.4 nA against 18.9 nA at 73.7 C, code 1) and the collapsed margin at ff just past the fold is 1.9, so no sink ratio that tracks PBIAS meets both; the sink would have to rise 2.8 times from ss to ff where PBIAS rises 1.34 times. The leakage-held state at ff belongs to the core, and the rows stay open until its collapsed current at ff falls.
+
 **Note.** The sink's current depends strongly on its drain voltage (31.5 nA at 1.08 V against 27.8 nA in its reference leg at ss, 105 C, with a 2/3 ratio), so the margins are read with the comparator's node held at half the supply, where the inverter after it decides.
