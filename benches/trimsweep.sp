@@ -3,10 +3,12 @@ Trip at every code, by DC solutions of the whole macro held in its settle phase
 * from scratch lands on either. Each temperature is therefore solved with a 200 nA kick into VB,
 * which leaves only point A, and the kick is then swept to zero: the loop stays on A below the
 * trip and falls to B above it. The trip of a code is the least temperature where VCMP, the
-* comparator output, then reads above half the supply, found by bisection on [-40, 150] C to
-* 190/2^11 C, and to 190/2^15 C at codes 7 and 8 so that a reversed carry step cannot read 0. A code that reads hot at -40 C (a false trip at the cold end of the range) or cool
-* at 150 C has no trip in the range; it leaves the span and step figures unprinted, so their rows
-* fail.
+* comparator output, then reads above half the supply. Code 0 is bisected on [-40, 150] C to
+* 190/2^11 C. Each later code is bisected on a 10 C bracket from 3 C below the last code's trip
+* to 0.08 C, or on the full range if the bracket's ends do not read cool and hot. Codes 7 and 8
+* go four steps further, so that a reversed carry step cannot read 0. A code that reads hot at
+* -40 C (a false trip at the cold end of the range) or cool at 150 C has no trip in the range; it
+* leaves the span and step figures unprinted, so their rows fail.
 * The trip bench checks one code with reset and sample.
 .include ../benches/lib/macro.inc
 .include ../benches/lib/code.inc
@@ -25,18 +27,30 @@ while code < 16
   alter vcs1 dc = ( floor(code / 2) % 2 ) * vsup
   alter vcs2 dc = ( floor(code / 4) % 2 ) * vsup
   alter vcs3 dc = ( floor(code / 8) % 2 ) * vsup
-  let low = -40
-  let high = 150
-  let trial = 0
-  let bad = 0
-  let trials = 13
+  * codes 7 and 8 bisect four steps further
+  let fine = 0
   if code = 7
-    let trials = 17
+    let fine = 4
   end
   if code = 8
-    let trials = 17
+    let fine = 4
   end
-  * trial 0 checks that -40 C reads cool, trial 1 that 150 C reads hot, then bisection
+  * from code 1 on, a 10 C bracket around the last trip; the full range if the bracket fails
+  let low = -40
+  let high = 150
+  let trials = 13 + fine
+  let bracket = 0
+  if code > 0
+    if trips[code - 1] < 998
+      let low = trips[code - 1] - 3
+      let high = trips[code - 1] + 7
+      let trials = 9 + fine
+      let bracket = 1
+    end
+  end
+  let trial = 0
+  let bad = 0
+  * trial 0 checks that the bottom reads cool, trial 1 that the top reads hot, then bisection
   while trial < trials
     let temp_c = ( low + high ) / 2
     if trial = 0
@@ -54,14 +68,15 @@ while code < 16
     if $vlast > vhalf
       let reads_hot = 1
     end
+    let missed = 0
     if trial = 0
       if reads_hot = 1
-        let bad = 1
+        let missed = 1
       end
     end
     if trial = 1
       if reads_hot = 0
-        let bad = 1
+        let missed = 1
       end
     end
     if trial > 1
@@ -72,6 +87,17 @@ while code < 16
       end
     end
     let trial = trial + 1
+    if missed = 1
+      if bracket = 1
+        let bracket = 0
+        let low = -40
+        let high = 150
+        let trials = 13 + fine
+        let trial = 0
+      else
+        let bad = 1
+      end
+    end
   end
   let trips[code] = high
   if bad = 1

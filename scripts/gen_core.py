@@ -16,6 +16,7 @@ M6_FINGERS = 10
 M3_WIDTH = "1.5u"
 M3_LENGTH = "10u"
 M3_SERIES = 1
+ARRAY_SIDE = "m5"
 SWITCH_LENGTH = "1u"
 SWITCH_ON_WIDTH = "0.3u"
 M4_WIDTH = "2u"
@@ -66,18 +67,20 @@ def netlist():
               "* beta5 and the off-state leakage low at a gate area that VN can slew."]
     for index in range(BASE_UNITS):
         lines += unit("VSS", f"base{index}")
-    lines += ["", "* array: group n is on while CODEn is low, so code 15 has the fewest units and the highest trip",
-              "* Each unit is switched in its own source: off, its source is tied to VN, so no node inside it",
-              "* floats. A drain or gate switch left the inner nodes of an open stack to leakage, and the",
-              "* transient stopped on them when the code changed. A switch per unit, not per group, keeps",
-              "* the switches' leakage in proportion to the weight, so the steps stay binary."]
-    for bit in range(4):
-        for index in range(2 ** bit):
-            tag = f"b{bit}_{index}"
-            lines += unit(f"s{tag}", tag)
-            lines.append(f"xon{tag} s{tag} codeb{bit} VSS VSS sg13_lv_nmos w={SWITCH_ON_WIDTH} l={SWITCH_LENGTH}   $ on: a few nA, so a mV drop; off: little leakage from VN")
-            lines.append(f"xshort{tag} s{tag} CODE{bit} VN VSS sg13_lv_nmos w=0.15u l={SWITCH_LENGTH}   $ ties an open unit's source to VN; narrow for low leakage when on")
-        lines.append("")
+    if ARRAY_SIDE == "m5":
+        lines += ["", "* array: group n is on while CODEn is low, so code 15 has the fewest units and the highest trip",
+                  "* Each unit is switched in its own source: off, its source is tied to VN, so no node inside it",
+                  "* floats. A drain or gate switch left the inner nodes of an open stack to leakage, and the",
+                  "* transient stopped on them when the code changed. A switch per unit, not per group, keeps",
+                  "* the switches' leakage in proportion to the weight, so the steps stay binary."]
+        for bit in range(4):
+            for index in range(2 ** bit):
+                tag = f"b{bit}_{index}"
+                lines += unit(f"s{tag}", tag)
+                lines.append(f"xon{tag} s{tag} codeb{bit} VSS VSS sg13_lv_nmos w={SWITCH_ON_WIDTH} l={SWITCH_LENGTH}   $ on: a few nA, so a mV drop; off: little leakage from VN")
+                lines.append(f"xshort{tag} s{tag} CODE{bit} VN VSS sg13_lv_nmos w=0.15u l={SWITCH_LENGTH}   $ ties an open unit's source to VN; narrow for low leakage when on")
+            lines.append("")
+
     lines.append("* code inverters")
     for bit in range(4):
         lines.append(f"xinp{bit} codeb{bit} CODE{bit} VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u")
@@ -88,6 +91,15 @@ def netlist():
               "* a larger K lifts it, and the loop current with it."]
     for index in range(M6_DEVICES):
         lines += stack(f"m6_{index}", "x", "VN", "s", f"{float(UNIT_WIDTH[:-1]) * M6_FINGERS:g}u", f" ng={M6_FINGERS}")
+    if ARRAY_SIDE == "m6":
+        lines += ["", "* array on M6: group n is on while CODEn is high, so code 15 has the most units and the highest trip"]
+        for bit in range(4):
+            for index in range(2 ** bit):
+                tag = f"b{bit}_{index}"
+                lines += stack(f"m6{tag}", "x", "VN", f"s{tag}", UNIT_WIDTH)
+                lines.append(f"xon{tag} s{tag} CODE{bit} s VSS sg13_lv_nmos w={SWITCH_ON_WIDTH} l={SWITCH_LENGTH}")
+                lines.append(f"xshort{tag} s{tag} codeb{bit} x VSS sg13_lv_nmos w=0.15u l={SWITCH_LENGTH}")
+            lines.append("")
     lines += ["",
               f"* M7: MOS resistor, {M7_STRINGS} strings of {M7_SERIES} {M7_WIDTH}/{M7_LENGTH}",
               "* Minimum width gives M7 the larger process shift of a narrow device, which cancels part of",

@@ -106,3 +106,29 @@ Code 8 alone, M3 in series as given:
 Each lever that lifts the window from attempt 5's base (ss 14, tt 22, ff 22 C at code 8) lifts ff by about two thirds of tt. Two strings of M7 gave 102/98/74 C, K raised by M6_DEVICES=18 gave 58/66/54 C, BASE_UNITS=14 gave 78/82/62 C, and five units in M7's string in place of nine gave 82/86/62 C (ss/tt/ff). A shorter M7 lowers ss more than ff, but the lift needed to bring the window back to 85 C then adds the gap again. Every combination we tried ends 20 to 28 C apart between tt and ff at a tt trip near 85 C. The spread budget is 17 C.
 
 The reason is in doc/notes/core-switch-leakage.md. The collapse of this core is made by the code switches' leakage into VN, which grows about tenfold from tt to ff. With switches that leak ten times less, no code of the first cut or of attempt 2 folds between -40 and 150 C at tt or ff. Sizing M7 and M3 against the corners is therefore not the next step. The collapse mechanism has to be designed first, and that is an architecture change for review. trim_span_high and the trimmed trip at ff_hot stay pending with the first cut's figures. These three attempts, the six above and the analysis are the record asked for before those rows can be called out of reach.
+
+## Third round: a fold without leakage
+
+The transfer-curve scan (`scripts/core_scan.py transfer`) shows what the intrinsic loop lacks. With quiet switches, M5's diode leaves saturation at low VB, so I1 falls as steeply as I2 and there is no point B. Three changes give the loop its own fold: a weak M5 (long units, so VN stays above 4 UT at the knee), a strong M3 (wide, so VB is mostly VGS5) and an M7 of 0.3u (the 0.15u device's threshold is too low at ff for M7 ever to leave strong inversion). All runs below use quiet switches (SWITCH_LENGTH=10u, SWITCH_ON_WIDTH=0.15u) and one M7 string, with `scripts/core_scan.py fold` (2026-12-25).
+
+Code 8 alone, fold at ss/tt/ff in C, 0.5u units unless named:
+
+| M7 | Units | M3 1.5u | M3 3u | M3 6u |
+|---|---|---|---|---|
+| 4 x 0.15u/0.75u | 9 x 0.5u/10u | 82/98/none | 46/66/none | 14/34/none |
+| 4 x 0.15u/1u | 9 x 0.5u/10u | 94/110/none | 62/78/none | 30/46/none |
+| 4 x 0.3u/0.75u | 3 x 0.5u/10u | 82/78/none | 46/46/58 | 14/14/22 |
+| 4 x 0.3u/0.75u | 6 x 0.5u/10u | 122/114/none | 82/74/none | 42/38/46 |
+| 4 x 0.3u/0.75u | 9 x 0.5u/10u | none/none/126 | 110/102/94 | 66/62/62 |
+| 4 x 0.3u/0.75u | 5 x 0.3u/10u | | 102/86/78 | 62/50/42 |
+| 6 x 0.3u/0.5u | 5 x 0.3u/10u | | | 50/38/38 (M3 4.5u) |
+
+An M7 of 0.3u with weak units folds at every corner, and its code-8 spread falls to 4 to 16 C. The K array is then far more sensitive, though. Codes 0/8/15 of the best settings, in C:
+
+| Setting | ss | tt | ff |
+|---|---|---|---|
+| M7 4 x 0.3u/0.75u, units 9 x 0.5u/10u, M3 4u | 58/90/146 | 46/86/134 | 30/82/118 |
+| M7 6 x 0.3u/0.5u, units 5 x 0.3u/10u, M3 2.5u | 50/90/none | 34/74/130 | 10/66/114 |
+| the same with the array on M6 (ARRAY_SIDE=m6, 36 M5 units, 80 M6 units, M3 2.5u) | 62/74/82 | 30/42/50 | -14/-2/6 |
+
+With the array on M5 the codes span 80 to 100 C (steps near 6 C, against 3 C at most), and the spread is three times larger at the ends than at code 8. With the array on M6 the steps fall to 1.3 C, but the spread grows to 76 C. We have not yet found a setting that meets the span, the step and the spread together. Its trip also moves about 1.7 C per mV of M3's gate voltage, so M7 will need many more units for matching (design review R17). The first-cut core stays in the macro until such a setting is found and checked at the three corners, with mismatch and by reset and sample.
