@@ -116,7 +116,7 @@ Code 8 alone, fold at ss/tt/ff in C, 0.5u units unless named:
 | M7 | Units | M3 1.5u | M3 3u | M3 6u |
 |---|---|---|---|---|
 | 4 x 0.15u/0.75u | 9 x 0.5u/10u | 82/98/none | 46/66/none | 14/34/none |
-| 4 x 0.15u/1u | 9 x 0.5u/10u | 94/110/none | 62/78/none | 30/46/none |
+| 3 x 0.15u/1u | 9 x 0.5u/10u | 94/110/none | 62/78/none | 30/46/none |
 | 4 x 0.3u/0.75u | 3 x 0.5u/10u | 82/78/none | 46/46/58 | 14/14/22 |
 | 4 x 0.3u/0.75u | 6 x 0.5u/10u | 122/114/none | 82/74/none | 42/38/46 |
 | 4 x 0.3u/0.75u | 9 x 0.5u/10u | none/none/126 | 110/102/94 | 66/62/62 |
