@@ -17,7 +17,7 @@ xmsd1 nsk nsk VSS VSS sg13_lv_nmos w=1u l=4u
 
 * sink, half a unit current
 * Near the geometric middle of five legs' fold current (least at ss) and collapsed current
-* (most at ff, 105 C): retune by the diode's count when the core's currents move.
+* (most at ff, just past the fold): retune by the diode's count when the core's currents move.
 xmcn0 cmp nsk VSS VSS sg13_lv_nmos w=1u l=4u
 
 * starved inverter cmp -> VCMP, both rails at a unit current

@@ -49,7 +49,7 @@ xmg3n nsd g2 VSS VSS sg13_lv_nmos w=0.15u l=4u
 xmqs qs PBIAS VDDA VDDA sg13_lv_pmos w=1u l=4u      ; unit source
 xmqp ramp2 db qs VDDA sg13_lv_pmos w=0.3u l=0.13u
 xmqn ramp2 db VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xcq ramp2 VSS cap_cmim w=8u l=8u                     ; 96 fF: RST about 3 us at tt, under 5 us at every corner
+xcq ramp2 VSS cap_cmim w=8u l=8u                     ; 96 fF: RST 2.5 us at tt, 2.8 us at ss_cold
 
 * second detector, as the first; eb falls when RST is over
 xme1 nes PBIAS VDDA VDDA sg13_lv_pmos w=1u l=4u     ; unit source, mirror input
