@@ -50,20 +50,23 @@ bench-tests:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # the tests: own checks, the open items, then the whole sign-off and each bench's cost
-check: setup logic logic-test netlist layout bench-tests
+check: setup logic logic-test netlist layout layout-rules bench-tests
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	@echo "== signoff run signoff/cts.toml"
 	mkdir -p build
+	@echo "== signoff run signoff/cts_core.toml"
+	$(SIGNOFF) run signoff/cts_core.toml 2>&1 | tee build/signoff_core.log
+	@echo "== signoff run signoff/cts.toml"
 	$(SIGNOFF) run signoff/cts.toml 2>&1 | tee build/signoff.log
 	@echo "== runs and CPU time of each bench"
 	$(PYTHON) scripts/bench_cost.py build/signoff/cts
+	tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# LU.b and wide-line spacing of the core layout
+# LU.b and wide-line spacing of the core layout, by our own script
 .PHONY: layout-rules
-layout-rules:
-	$(PYTHON) scripts/layout_rules.py build/layout/cts_core.gds cts_core
+layout-rules: build/layout/cts_core.gds
+	$(PYTHON_KLAYOUT) scripts/layout_rules.py build/layout/cts_core.gds cts_core
 
 # the datasheet's trip-against-code plot from the trim sweep runs of the last `make check`
 # (build/signoff/cts); needs matplotlib

@@ -2,8 +2,11 @@ Trip at every code, by DC solutions of the whole macro held in its settle phase
 * The core has two stable points below its trip, A (loop current) and B (none), and a DC solve
 * from scratch lands on either. Each temperature is therefore solved with a 200 nA kick into VB,
 * which leaves only point A, and the kick is then swept to zero: the loop stays on A below the
-* trip and falls to B above it. The trip of a code is the least temperature where VCMP, the
-* comparator output, then reads above half the supply. Code 0 is bisected on [-40, 150] C to
+* trip and falls to B above it. The trip of a code is the least temperature where VB at zero
+* kick is then below 0.35 of VB with the kick. This reads the loop itself and not the comparator,
+* whose margins the trip bench prints: at ff the collapsed loop is held up by leakage, and just
+* past the fold the comparator can still read it as cool (doc/notes/output-readout-margins.md).
+* Code 0 is bisected on [-40, 150] C to
 * 190/2^11 C. Each later code is bisected on a 10 C bracket from 3 C below the last code's trip
 * to 0.08 C, or on the full range if the bracket's ends do not read cool and hot. Codes 7 and 8
 * go four steps further, so that a reversed carry step cannot read 0. A code that reads hot at
@@ -13,13 +16,12 @@ Trip at every code, by DC solutions of the whole macro held in its settle phase
 .include ../benches/lib/macro.inc
 .include ../benches/lib/code.inc
 .param code0=0 code1=0 code2=0 code3=0
-.csparam vhalf={vdd/2}
 .csparam vsup={vdd}
 * the kick, a test fixture outside the cells
 ikick vdd xdut.vb dc 0
 .control
 set num_threads=1
-save v(xdut.vcmp)
+save v(xdut.vb)
 let trips = vector(16)
 let code = 0
 while code < 16
@@ -61,11 +63,11 @@ while code < 16
     end
     option temp=$&temp_c
     dc ikick 200n 0 -20n
-    let vend = v(xdut.vcmp)[10]
+    let vend = v(xdut.vb)[10] / v(xdut.vb)[0]
     set vlast = "$&vend"
     destroy all
     let reads_hot = 0
-    if $vlast > vhalf
+    if $vlast < 0.35
       let reads_hot = 1
     end
     let missed = 0
