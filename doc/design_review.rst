@@ -139,3 +139,110 @@ Cases from a second reading of the plan
      - Not built as a row yet (pending, span_3sigma); the trim sweep's corner and sample
        figures give its inputs
      - ff_hot misses it already without mismatch (highest code 65.9 C)
+
+Findings on the revised plan
+============================
+
+The first cut was measured and the plan revised: a short reset with a long settle (R10, R11),
+the spread cancelled in M7 (R12), a comparator that reads the loop current (R13), junction
+areas and wire loads (R14). The revised plan was read again in the same way (R15 to R18).
+Figures are from dev runs of 2026-12-25 on the schematic (``signoff sim signoff/cts.toml BENCH
+--corner C``), with 8 samples where a row has them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest result
+   * - R10
+     - The reset holds VB near 0.5 V for the whole CLK-high half, so the loop runs pumped at
+       0.7 uA for half of every period
+     - High
+     - RST is a pulse after SMP, ended by a second current-starved ramp
+     - power bench, with the charge of each phase and the current of each block
+     - 0.5026 uA at tt and 27 C, met (the design's own budget of 0.45 uA is not). Per
+       period: sample 1.49 pC, reset 3.96 pC, settle 44.8 pC. Per block: core 352 nA, bias
+       72 nA, output 54 nA, sample 23 nA (dev run, power at tt)
+   * - R11
+     - A 50 us settle is too short for the collapse near the fold, so the reset-and-sample trip
+       lies 6 C above the DC fold
+     - High
+     - Settle for the rest of the period; budget the collapse
+     - project row fold_offset (trip bench)
+     - Not met: 7.34 C (tt), 10.35 C (ss_cold), 5.06 C (ff_hot). Just above the fold the loop
+       lingers near the lost point A for most of the settle phase
+       (doc/notes/core-collapse-offset.md)
+   * - R12
+     - The corner spread is 42 C at the middle code, close to the 45 C that 15 steps of 3 C
+       can span
+     - High
+     - Cancel the spread in M7 with short minimum-width units; lift by lengths
+     - trimsweep at three corners; scripts/core_scan.py; doc/notes/trim-span.md (second and
+       third rounds)
+     - Not met. The short M7 cut the middle-code spread to 16 C, but every lift widened it
+       again to 20 to 28 C at a tt trip near 85 C. The scans then showed that the first
+       cut's collapse is made by the code switches' leakage into VN
+       (doc/notes/core-switch-leakage.md). With quiet switches, an M7 of 0.3u and weak
+       units fold at every corner with a middle-code spread of 4 to 16 C, but their codes
+       span 80 to 100 C. The first-cut core stays, and trim_span_high and trip at ff_hot stay
+       pending
+   * - R13
+     - At ff the collapsed loop holds VB at 0.06 to 0.2 V, so no VB threshold separates it
+       from point A
+     - High
+     - The comparator reads the loop current: five copies of an M2 leg on VP against a sink
+       mirrored from PBIAS
+     - hold row at 105 C; the trip bench prints both readout margins
+     - hold 105 C at every corner. Margins at the fold 2.82, 1.91 and 4.28, and with the loop
+       collapsed 7.43, 46.2 and 0.995 (tt, ss_cold, ff_hot). The fold margin at ss_cold and
+       the collapse margin at ff_hot are under 2 (pending), because the leakage-held loop at
+       ff carries 25.4 nA just past the fold (doc/notes/output-readout-margins.md)
+   * - R14
+     - Schematics ran without junction areas or wire loads
+     - Medium
+     - The kit's MOS subcircuits compute as, ad, ps and pd from w when they are not given
+       (checked in sg13g2_moslv_mod.lib), so every device has them. Wire loads are in
+       ``cells/*_wires.spice``, one capacitor a net. The core's come from its extraction
+     - every bench; signoff/cts_core.toml simulates the extracted core
+     - Wire loads in bias, sample and output. The macro benches still run on the core's
+       schematic (see R15)
+   * - R15
+     - The collapse slows as VN's gate area grows, so the fold offset grows with the units
+     - High
+     - Read the current, which trips early in a collapse; size the units first
+     - fold_offset at every corner
+     - VN carries about 3.9 pF on the first-cut core. The offset above (R11) stays
+       pending until the core is resized, and is to be read again then
+   * - R16
+     - The carry step (15 units against 16) has a sigma of about 0.55 of a step, and a row of
+       at least 0 C passes a reversed step within the sweep's grid
+     - Medium
+     - Size the units for the carry; judge the step as above 0 C on a fine grid
+     - project row min_step (8 samples at each corner; the carry step on a 0.006 C grid)
+     - Not met: -0.46 C at tt (sample 7 of 8) and 1.19 C at ss_cold. The units are not
+       resized yet
+   * - R17
+     - The mirror and a short M7 of few units each cost about 2 C of trip sigma, so the span
+       falls short against 3 sigma
+     - High
+     - M1/M2 about four times longer and M7 of 64 or more units; measure sigma one device
+       group at a time
+     - untrimmed_sigma; project rows span_3sigma_low and span_3sigma_high at every corner
+     - untrimmed_sigma 3.88 C (tt), 4.20 C (ss_cold), 4.00 C (ff_hot). span_3sigma_low
+       71.1, 85.05 and 39.2 C, and span_3sigma_high 80.2, 94.6 and 54.4 C (tt, ss_cold,
+       ff_hot): missed at ss_cold (low) and at tt and ff_hot (high). The sigma has not been
+       measured one device group at a time yet
+   * - R18
+     - A fixed 1 pC reset may not lift VN near the fold at ss and 1.08 V
+     - High
+     - A reset that ends on a second ramp; its charge checked by a run that starts hot one
+       degree below the trip
+     - project row hysteresis (trip bench), also at 1.08 V
+     - Reads cool at every corner, at 1.2 V one degree below the trip and at 1.08 V below
+       the 1.08 V fold. The first reset lifts VN to 1.63 times VN at point A at ss, 1.08 V and
+       85 C (phases bench)
