@@ -4,4 +4,4 @@
 
 **Cause.** That holds for a bare model card, not for this kit's devices. The sg13_lv_nmos and sg13_lv_pmos subcircuits in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib compute as, ad, ps and pd from w, ng and the contacted length z1 = 0.34 um whenever as is left at 0, and pass given values through unchanged (with no adjustment for ng).
 
-**Fix.** None needed for ordinary devices. A hand value is given only where a node's leakage matters more than the kit's contacted default, as on the hold node. The inner nodes of a series stack are uncontacted and shorter (z2 = 0.38 um between gates in the kit's own formula), so the default slightly overstates their junctions. That is on the safe side for leakage.
+**Fix.** None needed for ordinary devices. A hand value is given only where a node's leakage matters more than the kit's contacted default, as on the hold node. The inner nodes of a series stack need no contact, so as drawn they are shorter than z1 and the default slightly overstates their junctions. That errs on the side of more leakage.
