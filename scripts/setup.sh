@@ -10,6 +10,11 @@ if [ -n "$missing" ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
 fi
 
+# the layout script and the layout-rule tests import klayout.db
+if ! python3 -c "import klayout.db" >/dev/null 2>&1; then
+    python3 -m pip install --quiet klayout
+fi
+
 status=0
 for tool in ngspice iverilog vvp signoff; do
     if ! command -v "$tool" >/dev/null 2>&1; then
