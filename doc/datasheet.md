@@ -4,7 +4,7 @@ IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V, -40 to 105 C. Figures are fr
 
 ## Function
 
-The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its operating point A and collapses to zero current (point B). Every CLK period (10 kHz) a current-limited reset lifts the loop, a current-source inverter reads VB through the settle phase, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge; a current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
+The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its operating point A and collapses to zero current (point B). Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. A comparator reads the loop current through five copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
 
 ## Pins
 
@@ -13,7 +13,7 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 | VDDA | supply | Analog supply, 1.08 to 1.32 V; the power figure is measured on it alone |
 | VDD | supply | Logic supply (cts_trim, code buffers, the kit inverter), same level as VDDA |
 | VSS | ground | |
-| CLK | in | 10 kHz, 50% duty. Each period: sample at the rising edge (about 2 us), reset to the falling edge, settle while low |
+| CLK | in | 10 kHz, 50% duty. Each period starts at the rising edge: sample (about 2 us), then a reset pulse (1.8 to 2.8 us), then the loop settles for the rest of the period |
 | rst_n | in | Power-on reset, asynchronous, active low. Sets CODE to 1111 (the highest trip), clears BUSY and DONE, holds HOT low |
 | trim_start | in | Raised by the test floor to start the search; HOT stays low while it is high |
 | code_load | in | Level: while high and the search is idle, code_in is written into the code register at each CLK edge; hold it for two periods |
