@@ -68,6 +68,26 @@ check: setup logic logic-test netlist layout layout-rules bench-tests
 layout-rules: build/layout/cts_core.gds
 	$(PYTHON_KLAYOUT) scripts/layout_rules.py build/layout/cts_core.gds cts_core
 
+# corner crossings, by hand and outside CI (doc/notes/crossings.md)
+# floor runs at its row's 105 C, and once more at the slow and cold crossing's -40 C
+CROSSINGS_CONFIG = benches/crossings/crossings.toml
+CROSSINGS = ss_cold_hv ff_hot_lv ss_bcs ff_wcs
+CROSSINGS_OUT ?= /tmp/cross
+
+.PHONY: crossings
+crossings:
+	mkdir -p $(CROSSINGS_OUT)
+	for corner in $(CROSSINGS); do \
+	  for bench in startup phases; do \
+	    $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 --out $(CROSSINGS_OUT)/$${bench}_$$corner -j 1 || exit 1; \
+	  done; \
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) floor --corner $$corner --samples 0 --at temp=105 --out $(CROSSINGS_OUT)/floor105_$$corner -j 1 || exit 1; \
+	done
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) floor --corner ss_cold_hv --samples 0 --out $(CROSSINGS_OUT)/floor_ss_cold_hv -j 1
+	for corner in ss_cold_hv ff_hot_lv; do \
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) trimsweep --corner $$corner --samples 0 --out $(CROSSINGS_OUT)/trimsweep_$$corner -j 1 || exit 1; \
+	done
+
 # the datasheet's trip-against-code plot from the trim sweep runs of the last `make check`
 # (build/signoff/cts); needs matplotlib
 plots:
