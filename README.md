@@ -1,20 +1,20 @@
 # Over-temperature trip macro (IHP SG13G2)
 
-An over-temperature trip macro for a general-purpose microcontroller on IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C. It raises the digital HOT flag when the die passes 85 C, and a 4-bit code trimmed at an 85 C soak sets where. The core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop collapses to zero current. A reset every 100 us lifts the loop, a current-source inverter reads VB, its output is sampled onto a cap_cmim hold capacitor and drives a current-limited inverter and a kit inverter. The trim logic (SystemVerilog) runs the successive-approximation search and drives the HOT pin. doc/datasheet.md gives the pins, the main characteristics and the trim procedure.
+An over-temperature trip macro for a general-purpose microcontroller on IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C. It raises the digital HOT flag when the die passes 85 C, and a 4-bit code trimmed at an 85 C soak sets where. The core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop collapses. Every 100 us a short reset pulse lifts the loop, a comparator reads the loop current through copies of the mirror on VP against a sink from the bias reference, and its output is sampled onto a cap_cmim hold capacitor that drives a current-limited inverter and a kit inverter. The trim logic (SystemVerilog) runs the successive-approximation search and drives the HOT pin. doc/datasheet.md gives the pins, the main characteristics and the trim procedure.
 
 ```
  VDDA ---+-----------------+--------------------------------+---------------- VDD
          |                 |                                |                  |
   +------+------+  PBIAS  +-+-------------+          +-------+----------+       |
   | cts_bias    |-------->| cts_sample    |  VHOLD   | cts_output       |       |
-  | self-       |    +--->| phases, reset |--------->| CL inv, inv_1    |--+    |
-  | cascode nA  |    |    | injection, Ch |<---------| CS inv on VB     |  |    |
-  | reference   |----+    +-------+-------+   VCMP   +-------+----------+  |HOTR
-  +-------------+  PBIAS          | reset current           | VB          |    |
-                          +-------v-------------------------+--+   +-----v----+-----+
-                          | cts_core: loop M1..M7, K array     |   | cts_trim        |--> HOT
-                          +---------------^--------------------+   | search, code reg|--> BUSY, DONE
-                                          +---- CODE[3:0] ---------+-----------------+
+  | self-       |    +--->| SMP, RST pulse|--------->| CL inv, inv_1    |--+    |
+  | cascode nA  |    |    | injection, Ch |<---------| current readout  |  |    |
+  | reference   |----+    +-------+-------+   VCMP   | copies of M2     |  |HOTR
+  +-------------+  PBIAS          | reset into VB    +-------+----------+  |    |
+                          +-------v-------------------------+--+ VP  +-----v----+-----+
+                          | cts_core: loop M1..M7, K array     |     | cts_trim        |--> HOT
+                          +---------------^--------------------+     | search, code reg|--> BUSY, DONE
+                                          +---- CODE[3:0] -----------+-----------------+
   CLK (10 kHz) ---> cts_sample and cts_trim     rst_n, trim_start, code_load, code_in[3:0] ---> cts_trim
 ```
 
@@ -58,18 +58,18 @@ The trip rows read the whole macro on transistors with cts_trim in d_cosim; the 
 
 ## Sign-off and commands
 
-The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). It runs every bench of signoff/cts.toml at the corners of the locked limits and holds each figure to its row. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands in signoff/pending, the list of rows and parts that are not met or not built yet, each with its best figure and reason.
+The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). It runs every bench of signoff/cts.toml at the corners of the locked limits and holds each figure to its row, and signoff/cts_core.toml checks the drawn core alone (DRC, LVS, its extraction and one row on it). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed stands in signoff/pending, the list of rows and parts that are not met or not built yet, each with its best figure and reason.
 
 Two commands do all the set-up on a fresh machine (they install what is missing from Debian's packages and build the logic for d_cosim):
 
 | Command | What it does |
 |---|---|
 | `make trim` | The main job at tt: the trim search with cts_trim in d_cosim at the 85 C soak, the code it chose, and the trimmed trip by reset and sample on the 1 C grid (about 4 minutes of CPU at tt) |
-| `make check` | The tests: the core netlist against its generator, the logic testbench, the bench measurement tests, signoff/pending, the whole `signoff run`, and each bench's run count and CPU time |
+| `make check` | The tests: the core netlist against its generator, the logic testbench, the core layout and our own LU.b and wide-line spacing check on it, the measurement and layout-rule tests, signoff/pending, the whole `signoff run` of both configurations, and each bench's run count and CPU time |
 
-`.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts.
+`.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts, and `make layout-png` redraws doc/cts_core_layout.png. `make crossings` runs each block's shortest bench at the crossing corners outside CI (doc/notes/crossings.md). `scripts/core_scan.py` scans the core alone while sizing it (doc/notes/trim-span.md).
 
-The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for the trim logic (d_cosim's ivlng and the testbench), Python 3 and GNU make; matplotlib only for `make plots`. The kit is IHP SG13G2 under PDK_ROOT (default /opt/pdk).
+The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for the trim logic (d_cosim's ivlng and the testbench), KLayout's Python module for the layout and the layout-rule check (installed from PyPI by the set-up if missing), Python 3 and GNU make; matplotlib only for `make plots`. The kit is IHP SG13G2 under PDK_ROOT (default /opt/pdk).
 
 ## Files
 
@@ -77,7 +77,9 @@ The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for 
 |---|---|
 | cells/ | One subcircuit a block: cts_core (typed out by scripts/gen_core.py, which `make check` compares), cts_bias, cts_sample, cts_output, and cts_top that wires them |
 | rtl/ | cts_trim.sv and its self-checking testbench (rtl/tb) |
-| benches/ | ngspice decks (trimsweep, floor, startup, phases, cosim smoke) and benches/macro.py, the command bench for every run that needs a trimmed code |
-| signoff/ | cts.toml, the locked cts.limits.toml and the pending list |
-| doc/ | datasheet.md, design_review.rst, trim_span.png, and doc/notes/: one note for each design failure with its cause and fix, and trim-span.md with the trip at every code and the settings tried |
-| tests/ | Tests of the benches' measurement code |
+| benches/ | ngspice decks (trimsweep, floor, startup, phases, core_fold, cosim smoke), benches/macro.py, the command bench for every run that needs a trimmed code, and benches/crossings/ |
+| layout/ | cts_core.py, the klayout.db script that draws the core from its netlist with the kit's PCells, png.py for its picture, and the planted layout fault |
+| signoff/ | cts.toml, the locked cts.limits.toml, cts_core.toml for the drawn core, and the pending list |
+| scripts/ | gen_core.py (types out the core), core_scan.py (core-only fold and transfer scans), layout_rules.py (LU.b and wide-line spacing on a GDS), bench_cost.py, plot_trim_span.py, setup.sh |
+| doc/ | datasheet.md, design_review.rst, trim_span.png, cts_core_layout.png, and doc/notes/: one note for each design failure with its cause and fix, and trim-span.md with the trip at every code and the settings tried |
+| tests/ | Tests of the benches' measurement code and of the layout-rule script (cases drawn by tests/cases/layout_rule_cases.py), and tests/faults/ with the planted circuit fault |

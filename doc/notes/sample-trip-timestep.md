@@ -7,3 +7,5 @@
 **Cause.** Not found. The detector is a regenerative stage (db falls, d rises, the keeper pulls db down) on a 30 nA starved pull-down, and the step controller fails to converge through it, but no floating node or ringing was seen in the node dumps at the stop. The chaotic dependence on step history suggests the convergence of the OSDI PSP models through that edge rather than a circuit fault.
 
 **Fix (workaround).** signoff/cts.toml runs every bench with method=trap and chgtol=1e-16. benches/macro.py runs a transient that still stops on "Timestep too small" again with method=gear, then with gear and maxord=1, and fails the bench only if all three stop. Each bench prints how many reruns it needed (retries). The cause stays open: the next step is to bisect the detector into a bench of its own with the core's supply current as a load.
+
+**Again, with the short reset.** In the trip bench over 8 samples at tt (dev run `signoff sim signoff/cts.toml trip --corner tt --samples 8`, 2026-12-25), sample 5's trim search stopped at 501 us, on a CLK rising edge, with the configuration's options and with both gear retries, so row trip_mismatch has no value there. The other seven samples read 83 to 86 C. The cause is still not found; the row stays pending with it.
