@@ -20,41 +20,48 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-Schematic only: there is no layout yet, and no figure below comes from the model. Each figure is from a dev run of 2026-12-25, `signoff sim signoff/cts.toml BENCH --corner C --samples 0` (or `--samples 8` at tt for the mismatch rows), named in the last column; `make check` runs them all again in `signoff run`. Met or pending is the verdict of that run against the locked limit; pending rows stand in signoff/pending with their reason. `.ci/run` on a clean clone of commit 7a15fa3 (2026-12-25, 18 minutes of `signoff run` on 8 cores, SIGNOFF OPEN) gave the same figures in build/signoff/cts/spec/values.csv. An earlier CI run, of 036ba85, read a supply shift of 5 C at ff_hot, because the trip search then returned its floor of 71 C at 1.08 V without testing it (doc/notes/trip-search-floor.md).
+Every figure is on the schematic, from the `signoff run` inside `.ci/run` on a clean clone of commit def2f15 (2026-12-25, 34 minutes on 8 cores; build/signoff/cts/spec/values.csv). The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 13,643 um2). The macro benches do not run on its extraction yet (signoff/pending, core_extracted). No figure comes from a model. Pending rows stand in signoff/pending with their reason.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Status | Run (BENCH) |
-|---|---|---|---|---|---|---|---|
-| function_tt | trimmed trip, reset and sample | 80 to 90 C, tt only | 85 C (code 10) | | | met | trip |
-| trip | trimmed trip, reset and sample | 80 to 90 C | 85 C (code 10) | 84 C (code 3) | 72 C (code 15) | pending: ff_hot | trip |
-| trip_mismatch | trimmed trip, 8 samples at tt | 80 to 90 C | 82 to 86 C | | | met | trip, 8 samples |
-| trip_stretch | trimmed trip | 82 to 88 C, stretch | 85 C | 84 C | 72 C | stretch, missed at ff_hot | trip |
-| hold | HOT high from the trip up to | at least 105 C | 105 C | 105 C | 105 C | met | trip |
-| recovery | reads cool after start with VB at 0 V, 70 C | at most 200 us | 101.12 us | 101.19 us | 101.15 us | met | recovery |
-| trim_search | search against the exhaustive sweep, 85 C | at most 1 code | 0 | 0 | 0 | met | trim |
-| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 2 C | 0 C | 7 C | pending: ff_hot | supply |
-| bias_floor | least bias or output branch, 105 C | at least 20 nA | 27.38 nA | 23.02 nA | 33.38 nA | met | floor |
-| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 79.31 nA | 47.54 nA | 83.04 nA | met | loopfloor |
-| power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.6506 uA | | | pending | power |
-| startup | bias settled after a ramp from zero | at most 100 us | 5.33 us | 7.40 us | 2.18 us | met | startup |
-| trim_step | largest step | at most 3 C | 2.13 C | 2.50 C | 2.78 C | met | trimsweep |
-| trim_span_low | lowest-code trip | at most 85 C | 57.9 C | 71.0 C | 25.9 C | met | trimsweep |
-| trim_span_high | highest-code trip | at least 85 C | 89.2 C | 105.7 C | 65.9 C | pending: ff_hot | trimsweep |
-| trim_step_mismatch | largest step, 8 samples at tt | at most 3 C | 2.32 to 2.97 C | | | met | trimsweep, 8 samples |
-| trim_span_low_mismatch | lowest-code trip, 8 samples | at most 85 C | 48.3 to 62.1 C | | | met | trimsweep, 8 samples |
-| trim_span_high_mismatch | highest-code trip, 8 samples | at least 85 C | 83.3 to 91.9 C | | | pending: sample 7 | trimsweep, 8 samples |
-| untrimmed | middle-code trip | stretch, no limit | 74.7 C | 89.0 C | 47.2 C | printed | trimsweep |
-| untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch, no limit | 3.88 C | | | printed | trimsweep, 8 samples |
-| model_agreement | model against transistor trip | at most 2 C | | | | pending: no model yet | |
-| model_yield | trim yield over model chips | stretch | | | | no model yet | |
-| core_area | core bounding box | stretch | | | | no layout yet | |
-| logic_bench | failures of the bench around the model | 0, tt only | | | | pending: not built (rtl/tb/cts_trim_tb.sv, around a behavioural chip, 0 failures in `make check`) | |
-| logic_reset | unknown outputs after reset in Icarus | 0, tt only | | | | pending: not wired into signoff | |
-| flow_violations | router and DRC violations | 0, tt only | | | | pending: no flow yet | |
-| flow_setup | worst setup slack | at least 0 ns, tt only | | | | pending: no flow yet | |
-| flow_hold | worst hold slack | at least 0 ns, tt only | | | | pending: no flow yet | |
-| powerup_75c (project row) | HOT after power-up at 75 C before code_load | at most 0 | 0 | 0 | 1 | pending: ff_hot | powerup |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| function_tt | trimmed trip, reset and sample | 80 to 90 C, tt only | 84 C (code 9) | | | met |
+| trip | trimmed trip, reset and sample | 80 to 90 C | 84 C (code 9) | 84 C (code 1) | 71 C (code 15) | pending: ff_hot |
+| trip_mismatch | trimmed trip, 8 samples at tt | 80 to 90 C | 83 to 86 C in 7 samples; sample 5 stops on a timestep | | | pending |
+| trip_stretch | trimmed trip | 82 to 88 C, stretch | 84 C | 84 C | 71 C | stretch, missed at ff_hot |
+| hold | HOT high from the trip up to | at least 105 C | 105 C | 105 C | 105 C | met |
+| recovery | reads cool after start with VB at 0 V, 70 C | at most 200 us | 101.55 us | 101.52 us | 101.54 us | met |
+| trim_search | search against the exhaustive sweep, 85 C | at most 1 code | 0 | 0 | 0 | met |
+| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 3 C | 1 C | 16 C | pending: ff_hot |
+| bias_floor | least bias or output branch, 105 C | at least 20 nA | 27.38 nA | 22.84 nA | 33.37 nA | met |
+| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 67.9 nA | 34.45 nA | 74.99 nA | met |
+| power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.5026 uA | | | met |
+| startup | bias settled after a ramp from zero | at most 100 us | 6.43 us | 8.05 us | 3.85 us | met |
+| trim_step | largest step | at most 3 C | 2.16 C | 2.55 C | 2.78 C | met |
+| trim_span_low | lowest-code trip | at most 85 C | 57.9 C | 71.5 C | 25.9 C | met |
+| trim_span_high | highest-code trip | at least 85 C | 89.2 C | 105.7 C | 65.9 C | pending: ff_hot |
+| trim_step_mismatch | largest step, 8 samples at tt | at most 3 C | 2.39 to 2.94 C | | | met |
+| trim_span_low_mismatch | lowest-code trip, 8 samples | at most 85 C | 48.8 to 62.1 C | | | met |
+| trim_span_high_mismatch | highest-code trip, 8 samples | at least 85 C | 83.3 to 91.9 C | | | pending: sample 7 |
+| untrimmed | middle-code trip | stretch | 74.6 C | 89.1 C | 47.1 C | printed |
+| untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 3.88 C | | | printed |
+| model_agreement, model_yield | model against transistors | at most 2 C; stretch | | | | pending: no model yet |
+| core_area | core bounding box | stretch | 13,643 um2 (signoff/cts_core.toml) | | | printed |
+| logic_bench, logic_reset | logic bench and reset test | 0 | | | | pending: not built |
+| flow_violations, flow_setup, flow_hold | stock OpenROAD flow | 0, 0 ns | | | | pending: no flow yet |
+| powerup_75c (project) | HOT after power-up at 75 C before code_load | at most 0 | 0 | 0 | 1 | pending: ff_hot |
+| fold_offset (project) | reset-and-sample trip less the DC fold | at most 2 C | 7.34 C | 10.35 C | 5.04 C | pending |
+| hysteresis (project) | reads cool 1 C below the trip, started hot | 1 | 1 | 1 | 1 | met |
+| hysteresis_low_supply (project) | the same at 1.08 V below its fold | 1 | 1 | 1 | 1 | met |
+| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 2.82 | 1.906 | 3.99 | pending: ss_cold |
+| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 7.43 | 46.2 | 0.997 | pending: ff_hot |
+| reset_width (project) | RST pulse | at most 5 us | 2.47 us | 2.84 us | 2.05 us | met |
+| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.5 ns | 16.0 ns | 16.4 ns | met |
+| min_step (project) | least step, 8 samples at tt | above 0 C | -0.46 to 1.92 C | | | pending: samples 7 and 8 |
+| span_3sigma_low (project) | lowest-code trip plus 3 sigma | at most 85 C | 71.1 C | 85.05 C | 39.2 C | pending: ss_cold |
+| span_3sigma_high (project) | highest-code trip less 3 sigma | at least 85 C | 80.2 C | 94.6 C | 58.3 C | pending: tt, ff_hot |
+| fold_code15 (cts_core.toml) | code-15 fold on the extracted core | at least 85 C | 89.2 C | 105.7 C | 65.9 C | pending: ff_hot |
 
-The trip rows read the whole macro on transistors with cts_trim in d_cosim; the trimsweep rows read the DC fold of each code, which reset and sample read about 6 C higher. The corner spread that keeps ff_hot out of the window, and every core setting tried against it, are in doc/notes/trim-span.md, with the curves in doc/trim_span.png.
+The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep rows read the DC fold of each code from the loop itself. The first-cut core's collapse is made by its code switches' leakage into VN, which is why ff_hot falls out of the window (doc/notes/core-switch-leakage.md). The settings tried and a core with its own fold are in doc/notes/trim-span.md, with the curves in doc/trim_span.png.
 
 ## Sign-off and commands
 

@@ -1,6 +1,6 @@
 # Over-temperature trip macro: datasheet
 
-IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V, -40 to 105 C. Figures are from schematic simulation only (no layout yet); each names its run. Open items are in signoff/pending and in the README's table of results.
+IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V, -40 to 105 C. Figures are from schematic simulation unless stated; each names its run. Open items are in signoff/pending and in the README's table of results.
 
 ## Function
 
@@ -25,20 +25,27 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 
 ## Main characteristics
 
-Dev runs `signoff sim signoff/cts.toml BENCH --corner C --samples 0` of 2026-12-25, schematic, at 1.2 V unless stated.
+Schematic figures from the `signoff run` inside `.ci/run` on a clean clone of commit def2f15 (2026-12-25), at 1.2 V unless stated. The core's layout is signed off alone (signoff/cts_core.toml). The macro figures are not yet from its extraction.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Trimmed trip (reset and sample, 1 C grid), code chosen | 85 C, code 10 | 84 C, code 3 | 72 C, code 15 (missed) | 80 to 90 C |
+| Trimmed trip (reset and sample, 1 C grid), code chosen | 84 C, code 9 | 84 C, code 1 | 71 C, code 15 (missed) | 80 to 90 C |
 | HOT held up to | 105 C | 105 C | 105 C | at least 105 C |
-| Trip, code 0 to code 15 (trim sweep, DC fold) | 57.9 to 89.2 C | 71.0 to 105.7 C | 25.9 to 65.9 C | code 15 at least 85 C, code 0 at most 85 C |
-| Largest step between codes | 2.13 C | 2.50 C | 2.78 C | at most 3 C |
-| Trip shift, 1.08 V to 1.32 V | 2 C | 0 C | 7 C (missed) | at most 3 C |
-| Reads cool after start with VB at 0 V, 70 C | 101.12 us | 101.19 us | 101.15 us | at most 200 us |
-| Average VDDA current, 27 C | 0.6506 uA (missed) | | | at most 0.6 uA (tt only) |
-| Bias settled after a supply ramp from zero | 5.33 us | 7.40 us | 2.18 us | at most 100 us |
+| Trip, code 0 to code 15 (trim sweep, DC fold) | 57.9 to 89.2 C | 71.5 to 105.7 C | 25.9 to 65.9 C | code 15 at least 85 C, code 0 at most 85 C |
+| Largest step between codes | 2.16 C | 2.55 C | 2.78 C | at most 3 C |
+| Trip shift, 1.08 V to 1.32 V | 3 C | 1 C | 16 C (missed) | at most 3 C |
+| Reset-and-sample trip above the DC fold | 7.34 C | 10.35 C | 5.04 C | at most 2 C (design budget) |
+| Reads cool after start with VB at 0 V, 70 C | 101.55 us | 101.52 us | 101.54 us | at most 200 us |
+| Average VDDA current, 27 C | 0.5026 uA | | | at most 0.6 uA (tt only) |
+| Reset pulse width | 2.47 us | 2.84 us | 2.05 us | at most 5 us |
+| Bias settled after a supply ramp from zero | 6.43 us | 8.05 us | 3.85 us | at most 100 us |
+| Core area (drawn, bounding box) | 13,643 um2 | | | |
 
-doc/trim_span.png: trip against code at the three corners and over 8 mismatch samples at tt (trim sweep, DC fold; reset and sample read about 6 C higher), drawn by `scripts/plot_trim_span.py` from the dev runs `signoff sim signoff/cts.toml trimsweep --corner C --samples 0` and `--corner tt --samples 8` of 2026-12-25. Over the 8 samples the trimmed trip (trip bench) lies between 82 and 86 C.
+Of the 0.5026 uA at tt, the core draws 352 nA, the output 54 nA, the bias 72 nA and the sample block 23 nA (dev run `signoff sim signoff/cts.toml power --corner tt`).
+
+![Core layout](cts_core_layout.png)
+
+doc/trim_span.png: trip against code at the three corners and over 8 mismatch samples at tt (trim sweep, DC fold; reset and sample read 5 to 10 C higher), drawn by `scripts/plot_trim_span.py` from the dev runs `signoff sim signoff/cts.toml trimsweep --corner C --samples 0` and `--corner tt --samples 8` of 2026-12-25. Over 8 samples at tt the trimmed trip (trip bench) lies between 83 and 86 C in seven; the eighth stopped on a timestep (signoff/pending).
 
 ![Trip against code](trim_span.png)
 
@@ -55,4 +62,4 @@ The search keeps, bit by bit from the top, each bit whose trial still reads hot 
 
 ## Not yet characterised
 
-The extracted layout (no layout yet), the real-number model and its yield, the logic's routed timing, and the trip over mismatch at the other corners. See signoff/pending.
+The macro on the extracted core, the real-number model and its yield, and the logic's routed timing. See signoff/pending.
