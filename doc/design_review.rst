@@ -209,8 +209,9 @@ Figures are from dev runs of 2026-12-25 on the schematic (``signoff sim signoff/
        (checked in sg13g2_moslv_mod.lib), so every device has them. Wire loads are in
        ``cells/*_wires.spice``, one capacitor a net. The core's come from its extraction
      - every bench; signoff/cts_core.toml simulates the extracted core
-     - Wire loads in bias, sample and output. The macro benches still run on the core's
-       schematic (see R15)
+     - Wire loads in bias, sample and output. The drawn core is extracted and simulated
+       alone in signoff/cts_core.toml; the macro benches still run on the core's
+       schematic (signoff/pending, core_extracted)
    * - R15
      - The collapse slows as VN's gate area grows, so the fold offset grows with the units
      - High

@@ -20,7 +20,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-Every figure is on the schematic, from the `signoff run` inside `.ci/run` on a clean clone of commit def2f15 (2026-12-25, 34 minutes on 8 cores; build/signoff/cts/spec/values.csv). The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 13,643 um2). The macro benches do not run on its extraction yet (signoff/pending, core_extracted). No figure comes from a model. Pending rows stand in signoff/pending with their reason.
+Every figure is on the schematic, from the `signoff run` inside `.ci/run` on a clean clone of commit def2f15 (2026-12-25, 34 minutes on 8 cores; build/signoff/cts/spec/values.csv). The run of 60e7de3, which differs from it in the planted fault's patch and the documents, ended SIGNOFF OPEN on both configurations with both faults caught, in 44 minutes, over the 30 minutes that CI aims at; trip, trimsweep and supply take most of it (scripts/bench_cost.py prints the table). The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 13,643 um2). The macro benches do not run on its extraction yet (signoff/pending, core_extracted). No figure comes from a model. Pending rows stand in signoff/pending with their reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
