@@ -77,7 +77,7 @@ def netlist():
             for index in range(2 ** bit):
                 tag = f"b{bit}_{index}"
                 lines += unit(f"s{tag}", tag)
-                lines.append(f"xon{tag} s{tag} codeb{bit} VSS VSS sg13_lv_nmos w={SWITCH_ON_WIDTH} l={SWITCH_LENGTH}   $ on: a few nA, so a mV drop; off: little leakage from VN")
+                lines.append(f"xon{tag} s{tag} codeb{bit} VSS VSS sg13_lv_nmos w={SWITCH_ON_WIDTH} l={SWITCH_LENGTH}   $ on: a mV drop; off: its leak into VN makes this core's collapse")
                 lines.append(f"xshort{tag} s{tag} CODE{bit} VN VSS sg13_lv_nmos w=0.15u l={SWITCH_LENGTH}   $ ties an open unit's source to VN; narrow for low leakage when on")
             lines.append("")
 
