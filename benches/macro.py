@@ -33,8 +33,8 @@ COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
-# The current readout decides early in a collapse, so reset and sample read hot within a degree or
-# two of the DC fold. The guess only orders the runs.
+# Reset and sample read 5 to 10 C above the DC fold on this core (doc/notes/core-collapse-offset.md).
+# The guess only orders the runs: the search steps up from one degree above the fold.
 DC_TO_TRANSIENT = 1
 
 # The readout's collapsed current is read at HOTTEST_C, the top of the fold's range. The loop counts as
