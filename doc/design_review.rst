@@ -247,3 +247,65 @@ Figures are from dev runs of 2026-12-25 on the schematic (``signoff sim signoff/
      - Reads cool at every corner, at 1.2 V one degree below the trip and at 1.08 V below
        the 1.08 V fold. The first reset lifts VN to 1.63 times VN at point A at ss, 1.08 V and
        85 C (phases bench)
+
+Review of the current readout and the short reset
+=================================================
+
+The change of ports (cts_core brings out VP, cts_output reads VP in place of VB) and the short
+reset were read once more, after they were built, by a reviewer who had no part in them. It
+worked the polarity, the load on VP, the overlap of SMP and RST, the comparator's currents and
+the reset charge through the netlists and the notes. Polarity, the SMP/RST interlock and the
+load on VP held. Five faults were found. Their fixes are not made yet, and each stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+     - Latest result
+   * - V1
+     - Just past the fold at ff the collapsed loop gives 25.4 nA in the five copies against a
+       25.3 nA sink. The two margins multiply to 1.9 where 4 is needed, and the sink tracks
+       PBIAS (1.34 times from ss to ff) where 2.8 times would be needed
+     - High
+     - In the core: remove the leakage-held collapsed state, for example with a bleed on VN
+       mirrored from PBIAS, then read both margins again
+     - rows readout_fold_margin and readout_collapse_margin
+     - 1.906 at ss_cold and 0.997 at ff_hot (pending)
+   * - V2
+     - cts_output types five 1u/4u copies by hand while the core's mirror legs are generated.
+       A longer mirror (R17) makes each copy carry several legs' current, so the collapsed
+       loop at ff reads cool; more legs halve the copies, so the fold reads hot
+     - High
+     - Generate the copies from the same mirror sizes as the core, and check them with the
+       core netlist
+     - not built (pending, readout_copies)
+     - open
+   * - V3
+     - The reset-and-sample trip lies 5 to 10 C above the DC fold, and differs by 5.3 C between
+       corners, so the trim sweep's DC folds misdescribe the trimmed trip
+     - Medium
+     - Less gate area on VN (shorter units), then reconsider sweeping by reset and sample
+     - row fold_offset
+     - 7.34, 10.35 and 5.04 C (pending)
+   * - V4
+     - The reset charge is 15 x 96 fF x (VDDA - \|Vgs\|), so it falls with the supply: about
+       1.03 pC at ss, 1.08 V, 85 C against 0.96 pC needed, and less when cold; no row gates it
+     - Medium
+     - A trip level of the second detector that does not follow VDDA, or a pulse ended at the
+       injector's compliance; rows on the phases bench's charge and VN lift at 1.08 V
+     - hysteresis_low_supply (met); no charge row yet (pending, reset_charge_supply)
+     - open
+   * - V5
+     - The comparator sink meets the 20 nA floor only through its drain voltage: the floor bench
+       reads it with cmp driven high, where it carries about 1.7 times its current at half the
+       supply (scaled from the readout note, not measured at half a unit)
+     - Low
+     - Read the sink with cmp at half the supply and size it for 20 nA there
+     - floor bench (pending, sink_floor_drain)
+     - open
