@@ -9,6 +9,7 @@ from pathlib import Path
 # BASE_UNITS) and M3's width set the level, and each is passed as NAME=VALUE to this script.
 BASE_UNITS = 28
 UNIT_SERIES = 3
+ARRAY_UNIT_SERIES = 3
 UNIT_WIDTH = "0.5u"
 UNIT_LENGTH = "10u"
 M6_DEVICES = 9
@@ -19,6 +20,7 @@ M3_SERIES = 1
 ARRAY_SIDE = "m5"
 SWITCH_LENGTH = "1u"
 SWITCH_ON_WIDTH = "0.3u"
+SWITCH_SHORT_WIDTH = "0.15u"
 M4_WIDTH = "2u"
 M4_LENGTH = "10u"
 MIRROR_LEGS = 3
@@ -39,8 +41,8 @@ def stack(name, drain, gate, source, width, fingers="", series=None, length=None
             for index in range(series)]
 
 
-def unit(source, tag):
-    return stack(f"m5{tag}", "VN", "VN", source, UNIT_WIDTH)
+def unit(source, tag, series=None):
+    return stack(f"m5{tag}", "VN", "VN", source, UNIT_WIDTH, series=series)
 
 
 def netlist():
@@ -76,9 +78,9 @@ def netlist():
         for bit in range(4):
             for index in range(2 ** bit):
                 tag = f"b{bit}_{index}"
-                lines += unit(f"s{tag}", tag)
+                lines += unit(f"s{tag}", tag, ARRAY_UNIT_SERIES)
                 lines.append(f"xon{tag} s{tag} codeb{bit} VSS VSS sg13_lv_nmos w={SWITCH_ON_WIDTH} l={SWITCH_LENGTH}   $ on: a mV drop; off: its leak into VN makes this core's collapse")
-                lines.append(f"xshort{tag} s{tag} CODE{bit} VN VSS sg13_lv_nmos w=0.15u l={SWITCH_LENGTH}   $ ties an open unit's source to VN; narrow for low leakage when on")
+                lines.append(f"xshort{tag} s{tag} CODE{bit} VN VSS sg13_lv_nmos w={SWITCH_SHORT_WIDTH} l={SWITCH_LENGTH}   $ ties an open unit's source to VN; narrow for low leakage when on")
             lines.append("")
 
     lines.append("* code inverters")
@@ -98,7 +100,7 @@ def netlist():
                 tag = f"b{bit}_{index}"
                 lines += stack(f"m6{tag}", "x", "VN", f"s{tag}", UNIT_WIDTH)
                 lines.append(f"xon{tag} s{tag} CODE{bit} s VSS sg13_lv_nmos w={SWITCH_ON_WIDTH} l={SWITCH_LENGTH}")
-                lines.append(f"xshort{tag} s{tag} codeb{bit} x VSS sg13_lv_nmos w=0.15u l={SWITCH_LENGTH}")
+                lines.append(f"xshort{tag} s{tag} codeb{bit} x VSS sg13_lv_nmos w={SWITCH_SHORT_WIDTH} l={SWITCH_LENGTH}")
             lines.append("")
     lines += ["",
               f"* M7: MOS resistor, {M7_STRINGS} strings of {M7_SERIES} {M7_WIDTH}/{M7_LENGTH}",
