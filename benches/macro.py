@@ -25,17 +25,18 @@ FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^\
 TIMESTEP = re.compile(r"Timestep too small")
 
 # A transient that stops on "Timestep too small" at the ramp detector's trip is run again with
-# another integration method (doc/notes/sample-trip-timestep.md). The first entry is the
-# configuration's own options; a deck that fails on every entry fails the bench.
-RETRY_OPTIONS = ["", ".option method=gear", ".option method=gear maxord=1"]
+# another integration method or a shorter largest step (doc/notes/sample-trip-timestep.md). The
+# first entry is the configuration's own options; a deck that fails on every entry fails the bench.
+# Gear with maxord=1 is not used: it passed where the others stopped, but took 26 minutes.
+RETRY_OPTIONS = [("", 1.0), (".option method=gear", 1.0), ("", 0.7), (".option method=gear", 0.7)]
 
 COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
-# Reset and sample read 5 to 10 C above the DC fold on this core (doc/notes/core-collapse-offset.md).
-# The guess only orders the runs: the search steps up from one degree above the fold.
-DC_TO_TRANSIENT = 1
+# Reset and sample read 5 to 10 C above the DC fold on this core (doc/notes/core-collapse-offset.md),
+# so the search starts 6 C above the fold. The guess only orders the runs.
+DC_TO_TRANSIENT = 6
 
 # The readout's collapsed current is read at HOTTEST_C, the top of the fold's range. The loop counts as
 # collapsed at a lower temperature when its copies carry less than COLLAPSED_FACTOR times that current:
@@ -247,7 +248,7 @@ class Bench:
         self.runs = 0
         self.retries = 0
 
-    def simulate(self, name, lines, control, wanted, vdd=None, step="100n"):
+    def simulate(self, name, lines, control, wanted, vdd=None, step_ns=100):
         vdd = self.vdd if vdd is None else vdd
         lines = dict(lines)
         parts = [part if isinstance(part, Path) else ROOT / "benches" / "lib" / f"{part}.inc" for part in lines.pop("include")]
@@ -256,15 +257,16 @@ class Bench:
         params = " ".join(f"{key}={value}" for key, value in lines.items())
         text = (f"* {name}\n.include {self.header}\n.include {self.netlist}\n.param vdd={vdd}\n"
                 f"{includes}\n" + (f".param {params}\n" if params else "") +
-                ".control\nset num_threads=1\n" + control.replace("STEP", step) + "\n.endc\n.end\n")
+                ".control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
         logic = self.folder / "cts_trim.vvp"
         if COSIM in text and not logic.exists():
             logic.symlink_to(ROOT / "build" / "rtl" / "cts_trim.vvp")
         text = text.replace(COSIM, "./cts_trim.vvp")
-        for attempt, option in enumerate(RETRY_OPTIONS):
+        for attempt, (option, shorter) in enumerate(RETRY_OPTIONS):
             tried = name if attempt == 0 else f"{name}_retry{attempt}"
             deck = self.folder / f"{tried}.sp"
-            deck.write_text(text.replace(f".include {self.netlist}\n", f".include {self.netlist}\n{option}\n", 1))
+            deck.write_text(text.replace(f".include {self.netlist}\n", f".include {self.netlist}\n{option}\n", 1)
+                            .replace("tran STEP ", f"tran {step_ns * shorter:g}n "))
             self.runs += 1
             self.retries += attempt > 0
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
@@ -383,6 +385,13 @@ def bench_trip(bench):
     fold_ratio, collapse_ratio = readout_ratios(fold["copy_alive"], fold["sink_alive"],
                                                 [(fold["copy_gone"], fold["sink_gone"]),
                                                  (fold["copy_collapsed"], fold["sink_collapsed"])])
+    print(f"code = {code}")
+    print(f"trip_c = {trip}")
+    print(f"fold_c = {fold['fold_c']:.2f}")
+    print(f"fold_offset_c = {offset:.2f}")
+    if os.environ.get("SIGNOFF_SEED"):
+        # A mismatch sample feeds only the trip's rows, so hold and hysteresis run at the corners alone.
+        return
     # two checks, halfway to 105 C and at 105 C; the figure is the highest one below the first that reads cool
     checks = sorted({temp for temp in ((trip + 105) // 2, 105) if temp > trip})
     top = trip
@@ -396,10 +405,6 @@ def bench_trip(bench):
     low_fold = bench.dc_fold(code, vdd=1.08, tag="_low")["fold_c"]
     low_temp = below_fold(low_fold)
     below_low = bench.static("hysteresis_low", code, low_temp, vdd=1.08, start_hot=True)
-    print(f"code = {code}")
-    print(f"trip_c = {trip}")
-    print(f"fold_c = {fold['fold_c']:.2f}")
-    print(f"fold_offset_c = {offset:.2f}")
     print(f"readout_copy_fold_na = {fold['copy_alive'] * 1e9:.2f}")
     print(f"readout_sink_fold_na = {fold['sink_alive'] * 1e9:.2f}")
     print(f"readout_copy_past_fold_na = {fold['copy_gone'] * 1e9:.3f}")

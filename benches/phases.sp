@@ -29,7 +29,7 @@ xout vdda vdd 0 pbias vp vcmp vhold hotr cts_output
 .save @n.xsmp.xmt2.nsg13_lv_pmos[ids]
 .control
 set num_threads=1
-tran 10n 310u 0 5n
+tran 10n 310u 0 100n
 meas tran vsup find v(vdda) at=1u
 let hv=vsup/2
 * first period: the lift from the collapsed loop
