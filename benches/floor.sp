@@ -16,15 +16,32 @@ rvp vps vp 10k
 vvh vhs 0 pwl(0 {vdd} 50u {vdd} 60u 0)
 rvh vhs vhold 10k
 xout vdda vdd 0 pbias vp vcmp vhold hotr cts_output
+* fixture: cmp at half the supply, where the inverter after it decides
+* Held in the first run and opened (1e15) for the second; 100 ohm, since the copies
+* on VP put about 6 uA into it, 0.6 mV.
+vcm cms 0 {vdd/2}
+rcm cms xout.cmp 100
 
 .options method=gear reltol=1e-4
 .save v(vcmp) v(vhold) v(hotr) v(xout.cmp)
 .save @n.xbias.xmpm.nsg13_lv_pmos[ids] @n.xbias.xmpa.nsg13_lv_pmos[ids] @n.xbias.xmpb.nsg13_lv_pmos[ids]
-.save @n.xout.xmsp.nsg13_lv_pmos[ids] @n.xout.xmcn0.nsg13_lv_nmos[ids]
+.save @n.xout.xmsp.nsg13_lv_pmos[ids]
+.save @n.xout.xmcn0.nsg13_lv_nmos[ids] @n.xout.xmcn1.nsg13_lv_nmos[ids] @n.xout.xmcn2.nsg13_lv_nmos[ids]
 .save @n.xout.xmip.nsg13_lv_pmos[ids] @n.xout.xmlp.nsg13_lv_pmos[ids]
 .control
 set num_threads=1
+* comparator sink (xmcn0 to xmcn2) with cmp held at half the supply
+tran 10n 40u
+meas tran cmp_half avg v(xout.cmp) from=30u to=40u
+let isink=@n.xout.xmcn0.nsg13_lv_nmos[ids]+@n.xout.xmcn1.nsg13_lv_nmos[ids]+@n.xout.xmcn2.nsg13_lv_nmos[ids]
+meas tran iskh avg isink from=30u to=40u
+let iskh_na=abs(iskh)*1e9
+set sink_half=$&iskh_na
+set cmp_half=$&cmp_half
+alter rcm 1e15
 tran 10n 65u
+let sink_half_na=$sink_half
+let cmp_half=$cmp_half
 * reference legs as they run
 meas tran l1 avg @n.xbias.xmpm.nsg13_lv_pmos[ids] from=30u to=40u
 meas tran l2 avg @n.xbias.xmpa.nsg13_lv_pmos[ids] from=30u to=40u
@@ -37,7 +54,8 @@ meas tran iref avg @n.xout.xmsp.nsg13_lv_pmos[ids] from=30u to=40u
 let sink_ref_na=abs(iref)*1e9
 * comparator sink with the copies on and cmp high
 meas tran cmp_on find v(xout.cmp) at=40u
-meas tran isk0 avg @n.xout.xmcn0.nsg13_lv_nmos[ids] from=30u to=40u
+let isink=@n.xout.xmcn0.nsg13_lv_nmos[ids]+@n.xout.xmcn1.nsg13_lv_nmos[ids]+@n.xout.xmcn2.nsg13_lv_nmos[ids]
+meas tran isk0 avg isink from=30u to=40u
 let sink_na=abs(isk0)*1e9
 * starved inverter on the cmp edge after the copies turn off
 meas tran isv max @n.xout.xmip.nsg13_lv_pmos[ids] from=40u to=50u
@@ -47,11 +65,11 @@ meas tran icl min @n.xout.xmlp.nsg13_lv_pmos[ids] from=50u to=60u
 meas tran icl2 max @n.xout.xmlp.nsg13_lv_pmos[ids] from=50u to=60u
 let clinv_na=max(abs(icl),abs(icl2))*1e9
 let bias_min_na=bias_leg1_na
-foreach f bias_leg2_na bias_leg3_na sink_ref_na sink_na starve_na clinv_na
+foreach f bias_leg2_na bias_leg3_na sink_ref_na sink_na sink_half_na starve_na clinv_na
   if $f < bias_min_na
     let bias_min_na=$f
   end
 end
-print bias_leg1_na bias_leg2_na bias_leg3_na sink_ref_na sink_na starve_na clinv_na bias_min_na cmp_on
+print bias_leg1_na bias_leg2_na bias_leg3_na sink_ref_na sink_na sink_half_na starve_na clinv_na bias_min_na cmp_on cmp_half
 .endc
 .end

@@ -255,7 +255,7 @@ The change of ports (cts_core brings out VP, cts_output reads VP in place of VB)
 reset were read once more, after they were built, by a reviewer who had no part in them. It
 worked the polarity, the load on VP, the overlap of SMP and RST, the comparator's currents and
 the reset charge through the netlists and the notes. Polarity, the SMP/RST interlock and the
-load on VP held. Five faults were found. Their fixes are not made yet, and each stands in
+load on VP held. Five faults were found. V2 and V5 are mended; the others stand in
 signoff/pending.
 
 .. list-table::
@@ -284,8 +284,9 @@ signoff/pending.
      - High
      - Generate the copies from the same mirror sizes as the core, and check them with the
        core netlist
-     - not built (pending, readout_copies)
-     - open
+     - ``scripts/gen_core.py --check`` (make netlist) holds every copy to one M2 leg of the
+       generated core; tests/test_gen_core.py
+     - mended: seven copies, each one leg, and the check fails a copy of another size
    * - V3
      - The reset-and-sample trip lies 5 to 10 C above the DC fold, and differs by 5.3 C between
        corners, so the trim sweep's DC folds misdescribe the trimmed trip
@@ -307,5 +308,6 @@ signoff/pending.
        supply (scaled from the readout note, not measured at half a unit)
      - Low
      - Read the sink with cmp at half the supply and size it for 20 nA there
-     - floor bench (pending, sink_floor_drain)
-     - open
+     - floor bench, row bias_floor (sink_half_na)
+     - mended: the factor was 1.22, not 1.7; the half-unit sink read 18.5 nA at ss_cold, and
+       3/5 of a unit reads 24.1 nA there (tt 34.4, ff_hot 55.6)

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Types out cells/cts_core.spice, whose K array is too regular to write by hand."""
 
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -116,6 +118,130 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
+# cts_output's loop copies (xmcpN, or xmcpNa, xmcpNb... for a stack) are typed by hand, and each
+# must be one M2 leg of the core as typed out here, or the readout's ratio moves (design review V2).
+OUTPUT = Path(__file__).resolve().parent.parent / "cells" / "cts_output.spice"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"(?i)^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*$")
+
+
+def spice_number(text):
+    """A SPICE number with its scale (1u, 0.5u, 4e-6); None for an expression or a name."""
+    match = NUMBER.match(text)
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1) if match else None
+
+
+def subckt_devices(text, name):
+    """The X lines of one subcircuit as (name, nodes, model, params); raises ValueError if unreadable."""
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r"\s[;$]|^[;$]", line, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    starts = [index for index, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{name}\b", line)]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} subcircuits {name}, one expected")
+    ends = [index for index in range(starts[0] + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        raise ValueError(f"no .ends after .subckt {name}")
+    devices = []
+    for line in lines[starts[0] + 1:ends[0]]:
+        if not line.lower().startswith("x"):
+            continue
+        fields = re.sub(r"\s*=\s*", "=", line).split()
+        params = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        plain = [field for field in fields[1:] if "=" not in field]
+        if len(plain) < 2 or any(not value for value in params.values()):
+            raise ValueError(f"unreadable device line: {line}")
+        devices.append((fields[0].lower(), [node.lower() for node in plain[:-1]], plain[-1].lower(), params))
+    return devices
+
+
+def leg_of(devices, prefix, name):
+    """A chain of devices PREFIX+letter from drain to source, as (drain, gate, source, bulk, model,
+    params, series); raises ValueError if its devices differ or do not form one chain."""
+    stack = sorted((device for device in devices if re.fullmatch(rf"{prefix}[a-z]?", device[0])), key=lambda device: device[0])
+    if not stack:
+        raise ValueError(f"{name}: no device")
+    for device in stack:
+        if len(device[1]) != 4:
+            raise ValueError(f"{name}: {device[0]} has {len(device[1])} nodes, 4 expected")
+    drain, gate, _, bulk = stack[0][1]
+    for upper, lower in zip(stack, stack[1:]):
+        if upper[1][2] != lower[1][0]:
+            raise ValueError(f"{name}: {upper[0]} and {lower[0]} are not in series")
+    for device in stack:
+        if (device[1][1], device[1][3], device[2], device[3]) != (gate, bulk, stack[0][2], stack[0][3]):
+            raise ValueError(f"{name}: {device[0]} differs from {stack[0][0]} in its gate, bulk, device or sizes")
+    return drain, gate, stack[-1][1][2], bulk, stack[0][2], stack[0][3], len(stack)
+
+
+def same_params(ours, theirs):
+    """Equal instance parameters, numbers compared by value (1u equals 1.0u and 1e-6)."""
+    if ours.keys() != theirs.keys():
+        return False
+    for key in ours:
+        a, b = spice_number(ours[key]), spice_number(theirs[key])
+        if a is None or b is None:
+            if ours[key] != theirs[key]:
+                return False
+        elif not math.isclose(a, b, rel_tol=1e-9):
+            return False
+    return True
+
+
+def describe(model, params, series):
+    sizes = " ".join(f"{key}={value}" for key, value in params.items())
+    return f"{series} x {model} {sizes}" if series > 1 else f"{model} {sizes}"
+
+
+def copy_faults(output_path, core_text):
+    """Each way in which cts_output's loop copies are not one M2 leg of the core; empty if they are."""
+    try:
+        output_text = Path(output_path).read_text()
+    except OSError as error:
+        return [f"{output_path}: cannot read it ({error.strerror})"]
+    try:
+        core = subckt_devices(core_text, "cts_core")
+        legs = sorted({re.match(r"xm2_(\d+)", device[0])[1] for device in core if re.match(r"xm2_\d+[a-z]$", device[0])})
+        mirror = [leg_of(core, f"xm2_{leg}", f"cts_core M2 leg {leg}") for leg in legs]
+    except ValueError as error:
+        return [f"the core typed out here: {error}"]
+    if not mirror:
+        return ["the core typed out here has no M2 leg (xm2_N)"]
+    _, gate, source, bulk, model, params, series = mirror[0]
+    if any(leg[1:] != mirror[0][1:] for leg in mirror):
+        return ["the core's M2 legs differ from one another"]
+    try:
+        devices = subckt_devices(output_text, "cts_output")
+    except ValueError as error:
+        return [f"{output_path}: {error}"]
+    names = [device[0] for device in devices if device[0].startswith("xmcp")]
+    if not names:
+        return [f"{output_path}: no loop copy (xmcp) in cts_output"]
+    faults = [f"{output_path}: {name} is not named xmcpN or xmcpN<letter>" for name in names if not re.fullmatch(r"xmcp\d+[a-z]?", name)]
+    want = describe(model, params, series)
+    drains = set()
+    for copy in sorted({re.match(r"xmcp(\d+)", name)[1] for name in names if re.fullmatch(r"xmcp\d+[a-z]?", name)}, key=int):
+        try:
+            drain, copy_gate, copy_source, copy_bulk, copy_model, copy_params, copy_series = leg_of(devices, f"xmcp{copy}", f"copy xmcp{copy}")
+        except ValueError as error:
+            faults.append(f"{output_path}: {error}")
+            continue
+        drains.add(drain)
+        found = describe(copy_model, copy_params, copy_series)
+        if copy_model != model or copy_series != series or not same_params(copy_params, params):
+            faults.append(f"{output_path}: copy xmcp{copy} is {found}, but one M2 leg of the core is {want}")
+        if (copy_gate, copy_source, copy_bulk) != (gate, source, bulk):
+            faults.append(f"{output_path}: copy xmcp{copy} has gate, source and bulk on {copy_gate}, {copy_source}, {copy_bulk}, "
+                          f"but an M2 leg on {gate}, {source}, {bulk}")
+    if len(drains) > 1:
+        faults.append(f"{output_path}: the copies drive {len(drains)} nodes ({', '.join(sorted(drains))}), one expected")
+    return faults
+
+
 if __name__ == "__main__":
     for setting in sys.argv[1:]:
         if "=" in setting:
@@ -124,9 +250,13 @@ if __name__ == "__main__":
     sys.argv = [arg for arg in sys.argv if "=" not in arg]
     target = Path(__file__).resolve().parent.parent / "cells" / "cts_core.spice"
     if sys.argv[1:] == ["--check"]:
-        if target.read_text() != netlist():
-            sys.exit(f"{target} differs from what scripts/gen_core.py types out")
+        faults = [] if target.read_text() == netlist() else [f"{target} differs from what scripts/gen_core.py types out"]
+        faults += copy_faults(OUTPUT, netlist())
+        if faults:
+            sys.exit("\n".join(faults))
     elif sys.argv[1:2] == ["--out"]:
         Path(sys.argv[2]).write_text(netlist())
     else:
         target.write_text(netlist())
+        for fault in copy_faults(OUTPUT, netlist()):
+            print(f"gen_core.py: {fault}", file=sys.stderr)
