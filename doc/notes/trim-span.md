@@ -132,3 +132,40 @@ An M7 of 0.3u with weak units folds at every corner, and its code-8 spread falls
 | the same with the array on M6 (ARRAY_SIDE=m6, 36 M5 units, 80 M6 units, M3 2.5u) | 62/74/82 | 30/42/50 | -14/-2/6 |
 
 With the array on M5 the codes span 80 to 100 C (steps near 6 C, against 3 C at most), and the spread is three times larger at the ends than at code 8. With the array on M6 the steps fall to 1.3 C, but the spread grows to 76 C. We have not yet found a setting that meets the span, the step and the spread together. Its trip also moves about 1.7 C per mV of M3's gate voltage, so M7 will need many more units for matching (design review R17). The first-cut core stays in the macro until such a setting is found and checked at the three corners, with mismatch and by reset and sample.
+
+## Fourth round: the switches' leakage at ff, and the fold without it
+
+The third round's best setting (setting A below: M7 one string of 4 x 0.3u/0.75u, units 9 x 0.5u/10u, M3 4u, switches 0.15u/10u) was taken further, and then the switches were looked at on their own. Runs of `scripts/core_scan.py fold` on the 4 C grid and DC decks of single devices, 2026-12-25.
+
+Array units lighter than the base units (ARRAY_UNIT_SERIES, so an array unit carries 9/22 or 9/18 of a base unit) shrink the span, but not the spread. Codes 0/8/15 in C:
+
+| Setting | ss | tt | ff |
+|---|---|---|---|
+| A | 58/90/146 | 46/86/134 | 30/82/118 |
+| A, array units 22 in series | 94/118/146 | 82/106/134 | 62/90/118 |
+| A, array units 18 in series | 86/114/146 | 74/102/134 | 54/90/118 |
+| A, array units 22 in series, M7 4 strings of 16 | 94/118/146 | 82/106/130 | 62/90/118 |
+
+Setting A's loop at ff, code 8, has no clean fold. Its current falls from 255 nA at 72 C through 185, 95 and 25 nA to a state that holds 10 to 16 nA, with VB at 0.08 to 0.13 V, up to 136 C. A DC probe of that state at 88 C shows why: each off switch passes 1.1 to 1.5 nA, about 20 nA in all, more than the 16 nA in the loop.
+
+The leakage of one lv NMOS at VGS = 0 and VDS = 0.2 V, 88 C, in nA:
+
+| Device | tt | ff |
+|---|---|---|
+| 0.15u/10u | 0.26 | 1.61 |
+| 0.3u/10u | 0.31 | 1.18 |
+| 0.5u/10u | 0.43 | 1.30 |
+| 1u/10u | 0.79 | 1.99 |
+| 2u/10u | 1.72 | 3.92 |
+| 0.5u/20u | 0.29 | 0.79 |
+| two 0.5u/10u in series | 0.21 | 0.63 |
+
+The leakage falls by only about a third for each doubling of length or stacking, and grows less than in proportion to width. A narrow device moves most between corners (6.1 times from tt to ff at 0.15u, 2.3 times at 2u). No size of lv switch brings fifteen of them far below 10 nA at ff and 88 C, which is the loop's own current near the fold at the power budget.
+
+With the switches simulated at ss and the rest of setting A at ff (`GROUP_CORNER=switch_on+switch_short:ss`), the ff loop folds cleanly, but at 22 C for code 8 (301 nA at -40 C, 65 nA at 20 C, 0.4 nA from 24 C). Code 0 does not fold in -40 to 150 C and code 15 folds at 118 C. The third round's ff folds near 82 C were therefore held up by the switches' leakage, and the intrinsic fold of setting A at ff lies about 60 C below tt.
+
+Wide switches on the first cut (both switches 2u/10u, 1u/10u or 2u/20u) fold only at code 0 (54/42/30, 62/54/42 and 58/50/38 C at ss/tt/ff); codes 8 and 15 do not fold in range. Setting A also draws 0.82 uA in each branch at 36 C at tt, seven times the loop's budget.
+
+## Where the span rows stand
+
+Four rounds of sizing (more than thirty settings, each at ss, tt and ff, in the tables above) found no core of this architecture whose spread fits the code at the power budget. The first cut's fold is made by the array switches' leakage into VN, which is ten times larger at ff. The reference's own fold, reached with quiet switches, lies 60 C lower at ff than at tt in setting A, so it spreads more, not less. At the loop's currents near the fold (tens of nA), no lv switch leaks little enough at ff and 85 C to leave the fold to the loop. The rows that follow from the span at ff_hot (trip, trim_span_high, supply, powerup_75c, fold_code15) and the 3-sigma span rows stay pending with the first cut's figures, and we count them out of reach for this architecture. A core that keeps its trim switches off VN, or switches with a negative gate drive when off, would be a change of architecture and needs its own review.
