@@ -5,13 +5,13 @@
 * Each copy must equal one leg of cts_core's M2; scripts/gen_core.py --check holds them to it.
 * The copy count sets the comparator current against the floor; the sink ratio below sets the
 * threshold between the fold current and the collapsed current.
-xmcp0 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=4u
-xmcp1 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=4u
-xmcp2 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=4u
-xmcp3 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=4u
-xmcp4 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=4u
-xmcp5 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=4u
-xmcp6 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=4u
+xmcp0 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
+xmcp1 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
+xmcp2 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
+xmcp3 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
+xmcp4 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
+xmcp5 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
+xmcp6 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
 
 * sink reference: unit source into a diode of five units
 * Hot, the diode runs below saturation (57 mV at tt and 105 C), so the sink carries more than

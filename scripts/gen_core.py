@@ -28,7 +28,7 @@ M4_LENGTH = "10u"
 MIRROR_LEGS = 3
 MIRROR_SERIES = 1
 MIRROR_WIDTH = "1u"
-MIRROR_LENGTH = "4u"
+MIRROR_LENGTH = "16u"
 M7_WIDTH = "0.15u"
 M7_LENGTH = "6u"
 M7_SERIES = 2
@@ -53,6 +53,7 @@ def netlist():
              ".subckt cts_core VDDA VSS VB VN VP CODE0 CODE1 CODE2 CODE3",
              "",
              "* mirror, 1:1",
+             f"* {MIRROR_LENGTH} long: at 4u the mirror made most of the fold's mismatch sigma (2.2 of 3.1 C).",
              "* A ratio above one lifts the trip cheaply, but at ff and 80 C or more it keeps the loop",
              "* alive on leakage, so the collapse is lost."]
     for leg in range(MIRROR_LEGS):
