@@ -63,6 +63,15 @@ PROCS=tt CODES=8 JOBS=3 FOLD_STEP=0.1 SEEDS=1,2 GROUP_MISMATCH=m7 python3 script
 
 The eight groups over 8 seeds took 16 minutes on three cores.
 
+## Fix
+
+The mirror is now 1u/16u a leg, four times its first length, which should halve its part of the sigma. The core alone then gives a code-8 fold sigma of 1.98 C with every group's mismatch on (mean 73.76 C), against 3.09 C at 4u. The nominal folds of codes 0/8/15 barely move: 71.0/88.6/105.1 C at ss, 57.3/74.0/88.6 C at tt and 25.2/46.5/65.2 C at ff. The readout copies follow the mirror (scripts/gen_core.py --check).
+
+```
+JOBS=3 FOLD_STEP=0.1 python3 scripts/core_scan.py fold ml16:MIRROR_LENGTH=16u
+PROCS=tt CODES=8 JOBS=3 FOLD_STEP=0.1 SEEDS=1-8 GROUP_MISMATCH=mirror+m3+m4+m5+m6+m7+switch_on+switch_short+inverter python3 scripts/core_scan.py fold mmall16:MIRROR_LENGTH=16u
+```
+
 ## Not run
 
 - ss and ff, and any code other than 8. The carry step from code 7 to code 8 (R16) needs both codes from the same seed.
