@@ -224,9 +224,11 @@ Figures are from dev runs of 2026-12-25 on the schematic (``signoff sim signoff/
        at least 0 C passes a reversed step within the sweep's grid
      - Medium
      - Size the units for the carry; judge the step as above 0 C on a fine grid
-     - project row min_step (8 samples at each corner; the carry step on a 0.006 C grid)
-     - Not met: -0.46 C at tt (sample 7 of 8) and 1.19 C at ss_cold. The units are not
-       resized yet
+     - project row min_step (8 samples at tt; the carry step on a 0.006 C grid)
+     - Not met: -0.524 C in sample 7 of 8, and 0.022 and 0.052 C in samples 4 and 8 (dev
+       run of 4d16236). The units are not resized yet. Their own mismatch moves the code-8
+       fold by only 0.19 C sigma (doc/notes/core-mismatch-groups.md), and at the carry all
+       fifteen switches change state, so the switches' leakage is the next suspect
    * - R17
      - The mirror and a short M7 of few units each cost about 2 C of trip sigma, so the span
        falls short against 3 sigma
@@ -234,10 +236,13 @@ Figures are from dev runs of 2026-12-25 on the schematic (``signoff sim signoff/
      - M1/M2 about four times longer and M7 of 64 or more units; measure sigma one device
        group at a time
      - untrimmed_sigma; project rows span_3sigma_low and span_3sigma_high at every corner
-     - untrimmed_sigma 3.88 C (tt), 4.20 C (ss_cold), 4.00 C (ff_hot). span_3sigma_low
-       71.1, 85.05 and 39.2 C, and span_3sigma_high 80.2, 94.6 and 54.4 C (tt, ss_cold,
-       ff_hot): missed at ss_cold (low) and at tt and ff_hot (high). The sigma has not been
-       measured one device group at a time yet
+     - Measured group by group on the core alone (code 8, tt, 8 seeds): the 1u/4u mirror
+       gave 2.18 C of the 3.09 C, M7 0.51 C, M3 0.58 C, the switches 0.43 C
+       (doc/notes/core-mismatch-groups.md). The mirror is now 1u/16u: 1.98 C on the core
+       alone, untrimmed_sigma 2.45 C in the macro (was 3.88 C), and trip_mismatch and
+       trim_span_high_mismatch are met. span_3sigma_low 64.8, 79.2 and 33.5 C (met) and
+       span_3sigma_high 82.7, 98.2 and 59.1 C (tt, ss_cold, ff_hot; dev run of 4d16236),
+       with one ff_hot sample unsolved at -40 C. M7 is not resized yet
    * - R18
      - A fixed 1 pC reset may not lift VN near the fold at ss and 1.08 V
      - High
