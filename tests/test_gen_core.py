@@ -1,4 +1,3 @@
-import contextlib
 import subprocess
 import sys
 import tempfile
@@ -30,7 +29,9 @@ class LoopCopies(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
 
     def faults(self, name, **sizes):
-        with mock.patch.multiple(gen_core, **sizes) if sizes else contextlib.nullcontext():
+        # the cases are typed against a mirror leg of 1u/4u, whatever the generator's default
+        sizes = {"MIRROR_WIDTH": "1u", "MIRROR_LENGTH": "4u", "MIRROR_SERIES": 1, **sizes}
+        with mock.patch.multiple(gen_core, **sizes):
             core = gen_core.netlist()
         return gen_core.copy_faults(cases.write_case(name, self.folder.name), core)
 
@@ -104,9 +105,15 @@ class CheckCommand(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
 
     def test_longer_mirror_fails_on_the_copies(self):
-        done = self.check("MIRROR_LENGTH=16u")
+        done = self.check("MIRROR_LENGTH=32u")
         self.assertEqual(done.returncode, 1)
-        self.assertIn("cts_output.spice: copy xmcp0 is sg13_lv_pmos w=1u l=4u, but one M2 leg of the core is sg13_lv_pmos w=1u l=16u",
+        self.assertIn("cts_output.spice: copy xmcp0 is sg13_lv_pmos w=1u l=16u, but one M2 leg of the core is sg13_lv_pmos w=1u l=32u",
+                      done.stderr)
+
+    def test_shorter_mirror_fails_on_the_copies(self):
+        done = self.check("MIRROR_LENGTH=4u")
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("cts_output.spice: copy xmcp6 is sg13_lv_pmos w=1u l=16u, but one M2 leg of the core is sg13_lv_pmos w=1u l=4u",
                       done.stderr)
 
 
