@@ -20,48 +20,48 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-Every figure is on the schematic, from the `signoff run` inside `.ci/run` on a clean clone of commit def2f15 (2026-12-25, 34 minutes on 8 cores; build/signoff/cts/spec/values.csv). The run of 60e7de3, which differs from it in the planted fault's patch and the documents, ended SIGNOFF OPEN on both configurations with both faults caught, in 44 minutes, over the 30 minutes that CI aims at; trip, trimsweep and supply take most of it (scripts/bench_cost.py prints the table). The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 13,643 um2). The macro benches do not run on its extraction yet (signoff/pending, core_extracted). No figure comes from a model. Pending rows stand in signoff/pending with their reason.
+Every figure is on the schematic, from the `signoff run` inside `.ci/run` on a clean clone of commit fb8aee9 (2026-12-25, 40 minutes on 8 cores, over the 30 minutes that CI aims at; build/signoff/cts/spec/values.csv). It ended SIGNOFF OPEN on both configurations, with both planted faults caught. The trim sweep, trip and trim benches take most of the time (scripts/bench_cost.py prints the table). The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 15,692 um2). The macro benches do not run on its extraction yet (signoff/pending, core_extracted). No figure comes from a model. Pending rows stand in signoff/pending with their reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt | trimmed trip, reset and sample | 80 to 90 C, tt only | 84 C (code 9) | | | met |
-| trip | trimmed trip, reset and sample | 80 to 90 C | 84 C (code 9) | 84 C (code 1) | 71 C (code 15) | pending: ff_hot |
-| trip_mismatch | trimmed trip, 8 samples at tt | 80 to 90 C | 83 to 86 C in 7 samples; sample 5 stops on a timestep | | | pending |
-| trip_stretch | trimmed trip | 82 to 88 C, stretch | 84 C | 84 C | 71 C | stretch, missed at ff_hot |
+| function_tt | trimmed trip, reset and sample | 80 to 90 C, tt only | 85 C (code 7) | | | met |
+| trip | trimmed trip, reset and sample | 80 to 90 C | 85 C (code 7) | 89 C (code 0) | 75 C (code 15) | pending: ff_hot |
+| trip_mismatch | trimmed trip, 8 samples at tt | 80 to 90 C | 83 to 86 C | | | met |
+| trip_stretch | trimmed trip | 82 to 88 C, stretch | 85 C | 89 C | 75 C | stretch, missed at ss_cold and ff_hot |
 | hold | HOT high from the trip up to | at least 105 C | 105 C | 105 C | 105 C | met |
-| recovery | reads cool after start with VB at 0 V, 70 C | at most 200 us | 101.55 us | 101.52 us | 101.54 us | met |
+| recovery | reads cool after start with VB at 0 V, 70 C | at most 200 us | 101.49 us | 101.45 us | 101.47 us | met |
 | trim_search | search against the exhaustive sweep, 85 C | at most 1 code | 0 | 0 | 0 | met |
-| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 3 C | 1 C | 16 C | pending: ff_hot |
-| bias_floor | least bias or output branch, 105 C | at least 20 nA | 27.38 nA | 22.84 nA | 33.37 nA | met |
-| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 67.9 nA | 34.45 nA | 74.99 nA | met |
-| power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.5026 uA | | | met |
+| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 3 C | 0 C | 13 C | pending: ff_hot |
+| bias_floor | least bias or output branch, 105 C | at least 20 nA | 27.38 nA | 23.02 nA | 33.37 nA | met |
+| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 50.07 nA | 32.22 nA | 70.92 nA | met |
+| power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.4602 uA | | | met |
 | startup | bias settled after a ramp from zero | at most 100 us | 6.43 us | 8.05 us | 3.85 us | met |
 | trim_step | largest step | at most 3 C | 2.16 C | 2.55 C | 2.78 C | met |
-| trim_span_low | lowest-code trip | at most 85 C | 57.9 C | 71.5 C | 25.9 C | met |
-| trim_span_high | highest-code trip | at least 85 C | 89.2 C | 105.7 C | 65.9 C | pending: ff_hot |
+| trim_span_low | lowest-code trip | at most 85 C | 57.3 C | 71.0 C | 25.0 C | met |
+| trim_span_high | highest-code trip | at least 85 C | 88.5 C | 105.1 C | 65.1 C | pending: ff_hot |
 | trim_step_mismatch | largest step, 8 samples at tt | at most 3 C | 2.39 to 2.94 C | | | met |
-| trim_span_low_mismatch | lowest-code trip, 8 samples | at most 85 C | 48.8 to 62.1 C | | | met |
-| trim_span_high_mismatch | highest-code trip, 8 samples | at least 85 C | 83.3 to 91.9 C | | | pending: sample 7 |
-| untrimmed | middle-code trip | stretch | 74.6 C | 89.1 C | 47.1 C | printed |
-| untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 3.88 C | | | printed |
+| trim_span_low_mismatch | lowest-code trip, 8 samples | at most 85 C | 51.9 to 60.6 C | | | met |
+| trim_span_high_mismatch | highest-code trip, 8 samples | at least 85 C | 85.3 to 90.5 C | | | met |
+| untrimmed | middle-code trip | stretch | 74.0 C | 88.5 C | 46.4 C | printed |
+| untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 2.45 C | | | printed |
 | model_agreement, model_yield | model against transistors | at most 2 C; stretch | | | | pending: no model yet |
-| core_area | core bounding box | stretch | 13,643 um2 (signoff/cts_core.toml) | | | printed |
+| core_area | core bounding box | stretch | 15,692 um2 (signoff/cts_core.toml) | | | printed |
 | logic_bench, logic_reset | logic bench and reset test | 0 | | | | pending: not built |
 | flow_violations, flow_setup, flow_hold | stock OpenROAD flow | 0, 0 ns | | | | pending: no flow yet |
 | powerup_75c (project) | HOT after power-up at 75 C before code_load | at most 0 | 0 | 0 | 1 | pending: ff_hot |
-| fold_offset (project) | reset-and-sample trip less the DC fold | at most 2 C | 7.34 C | 10.35 C | 5.04 C | pending |
+| fold_offset (project) | reset-and-sample trip less the DC fold | at most 2 C | 13.03 C | 17.91 C | 9.84 C | pending |
 | hysteresis (project) | reads cool 1 C below the trip, started hot | 1 | 1 | 1 | 1 | met |
 | hysteresis_low_supply (project) | the same at 1.08 V below its fold | 1 | 1 | 1 | 1 | met |
-| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 2.82 | 1.906 | 3.99 | pending: ss_cold |
-| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 7.43 | 46.2 | 0.997 | pending: ff_hot |
+| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 2.746 | 1.983 | 4.208 | pending: ss_cold |
+| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 8.02 | 46.4 | 0.952 | pending: ff_hot |
 | reset_width (project) | RST pulse | at most 5 us | 2.47 us | 2.84 us | 2.05 us | met |
-| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.5 ns | 16.0 ns | 16.4 ns | met |
-| min_step (project) | least step, 8 samples at tt | above 0 C | -0.46 to 1.92 C | | | pending: samples 7 and 8 |
-| span_3sigma_low (project) | lowest-code trip plus 3 sigma | at most 85 C | 71.1 C | 85.05 C | 39.2 C | pending: ss_cold |
-| span_3sigma_high (project) | highest-code trip less 3 sigma | at least 85 C | 80.2 C | 94.6 C | 58.3 C | pending: tt, ff_hot |
-| fold_code15 (cts_core.toml) | code-15 fold on the extracted core | at least 85 C | 89.2 C | 105.7 C | 65.9 C | pending: ff_hot |
+| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.5 ns | 16.1 ns | 16.4 ns | met |
+| min_step (project) | least step, 8 samples at tt | above 0 C | -0.52 to 1.92 C | | | pending: samples 4, 7 and 8 |
+| span_3sigma_low (project) | lowest-code trip plus 3 sigma | at most 85 C | 64.8 C | 79.2 C | no figure (1 sample unsolved) | pending: ff_hot |
+| span_3sigma_high (project) | highest-code trip less 3 sigma | at least 85 C | 82.7 C | 98.2 C | no figure (1 sample unsolved) | pending: tt, ff_hot |
+| fold_code15 (cts_core.toml) | code-15 fold on the extracted core | at least 85 C | 88.6 C | 105.1 C | 65.2 C | pending: ff_hot |
 
-The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep rows read the DC fold of each code from the loop itself. The first-cut core's collapse is made by its code switches' leakage into VN, which is why ff_hot falls out of the window (doc/notes/core-switch-leakage.md). The settings tried and a core with its own fold are in doc/notes/trim-span.md, with the curves in doc/trim_span.png.
+The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep rows read the DC fold of each code from the loop itself. The core's collapse is made by its code switches' leakage into VN, which is why ff_hot falls out of the window (doc/notes/core-switch-leakage.md). The settings tried are in doc/notes/trim-span.md, with the curves in doc/trim_span.png. Its fifth round sizes a core whose own fold spreads 4 C from ss to ff with the switches' leakage taken away; that core needs switches that keep their leakage off VN and is not built yet.
 
 ## Sign-off and commands
 
@@ -72,7 +72,7 @@ Two commands do all the set-up on a fresh machine (they install what is missing 
 | Command | What it does |
 |---|---|
 | `make trim` | The main job at tt: the trim search with cts_trim in d_cosim at the 85 C soak, the code it chose, and the trimmed trip by reset and sample on the 1 C grid (about 4 minutes of CPU at tt) |
-| `make check` | The tests: the core netlist against its generator, the logic testbench, the core layout and our own LU.b and wide-line spacing check on it, the measurement and layout-rule tests, signoff/pending, the whole `signoff run` of both configurations, and each bench's run count and CPU time |
+| `make check` | The tests: the core netlist against its generator and the readout's mirror copies against the core, the logic testbench, the core layout and our own LU.b and wide-line spacing check on it, the measurement and layout-rule tests, signoff/pending, the whole `signoff run` of both configurations, and each bench's run count and CPU time |
 
 `.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts, and `make layout-png` redraws doc/cts_core_layout.png. `make crossings` runs each block's shortest bench at the crossing corners outside CI (doc/notes/crossings.md). `scripts/core_scan.py` scans the core alone while sizing it (doc/notes/trim-span.md).
 
@@ -89,4 +89,4 @@ The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for 
 | signoff/ | cts.toml, the locked cts.limits.toml, cts_core.toml for the drawn core, and the pending list |
 | scripts/ | gen_core.py (types out the core), core_scan.py (core-only fold and transfer scans), layout_rules.py (LU.b and wide-line spacing on a GDS), bench_cost.py, plot_trim_span.py, setup.sh |
 | doc/ | datasheet.md, design_review.rst, trim_span.png, cts_core_layout.png, and doc/notes/: one note for each design failure with its cause and fix, and trim-span.md with the trip at every code and the settings tried |
-| tests/ | Tests of the benches' measurement code and of the layout-rule script (cases drawn by tests/cases/layout_rule_cases.py), and tests/faults/ with the planted circuit fault |
+| tests/ | Tests of the benches' measurement code, of the layout-rule script (cases drawn by tests/cases/layout_rule_cases.py) and of the readout-copy check (cases in tests/cases/readout_copy_cases.py), and tests/faults/ with the planted circuit fault |

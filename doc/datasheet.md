@@ -4,7 +4,7 @@ IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V, -40 to 105 C. Figures are fr
 
 ## Function
 
-The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its operating point A and collapses to zero current (point B). Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. A comparator reads the loop current through five copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
+The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its operating point A and collapses to zero current (point B). Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. A comparator reads the loop current through seven copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
 
 ## Pins
 
@@ -25,27 +25,29 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 
 ## Main characteristics
 
-Schematic figures from the `signoff run` inside `.ci/run` on a clean clone of commit def2f15 (2026-12-25), at 1.2 V unless stated. The core's layout is signed off alone (signoff/cts_core.toml). The macro figures are not yet from its extraction.
+Schematic figures from the `signoff run` inside `.ci/run` on a clean clone of commit fb8aee9 (2026-12-25), at 1.2 V unless stated. The core's layout is signed off alone (signoff/cts_core.toml). The macro figures are not yet from its extraction.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Trimmed trip (reset and sample, 1 C grid), code chosen | 84 C, code 9 | 84 C, code 1 | 71 C, code 15 (missed) | 80 to 90 C |
+| Trimmed trip (reset and sample, 1 C grid), code chosen | 85 C, code 7 | 89 C, code 0 | 75 C, code 15 (missed) | 80 to 90 C |
+| Trimmed trip over 8 mismatch samples | 83 to 86 C | | | 80 to 90 C |
 | HOT held up to | 105 C | 105 C | 105 C | at least 105 C |
-| Trip, code 0 to code 15 (trim sweep, DC fold) | 57.9 to 89.2 C | 71.5 to 105.7 C | 25.9 to 65.9 C | code 15 at least 85 C, code 0 at most 85 C |
+| Trip, code 0 to code 15 (trim sweep, DC fold) | 57.3 to 88.5 C | 71.0 to 105.1 C | 25.0 to 65.1 C | code 15 at least 85 C, code 0 at most 85 C |
 | Largest step between codes | 2.16 C | 2.55 C | 2.78 C | at most 3 C |
-| Trip shift, 1.08 V to 1.32 V | 3 C | 1 C | 16 C (missed) | at most 3 C |
-| Reset-and-sample trip above the DC fold | 7.34 C | 10.35 C | 5.04 C | at most 2 C (design budget) |
-| Reads cool after start with VB at 0 V, 70 C | 101.55 us | 101.52 us | 101.54 us | at most 200 us |
-| Average VDDA current, 27 C | 0.5026 uA | | | at most 0.6 uA (tt only) |
+| Middle-code trip, sigma over 8 samples | 2.45 C | | | |
+| Trip shift, 1.08 V to 1.32 V | 3 C | 0 C | 13 C (missed) | at most 3 C |
+| Reset-and-sample trip above the DC fold | 13.03 C | 17.91 C | 9.84 C | at most 2 C (design budget) |
+| Reads cool after start with VB at 0 V, 70 C | 101.49 us | 101.45 us | 101.47 us | at most 200 us |
+| Average VDDA current, 27 C | 0.4602 uA | | | at most 0.6 uA (tt only) |
 | Reset pulse width | 2.47 us | 2.84 us | 2.05 us | at most 5 us |
 | Bias settled after a supply ramp from zero | 6.43 us | 8.05 us | 3.85 us | at most 100 us |
-| Core area (drawn, bounding box) | 13,643 um2 | | | |
+| Core area (drawn, bounding box) | 15,692 um2 | | | |
 
-Of the 0.5026 uA at tt, the core draws 352 nA, the output 54 nA, the bias 72 nA and the sample block 23 nA (dev run `signoff sim signoff/cts.toml power --corner tt`).
+Of the 0.4602 uA at tt, the core draws 305 nA, the output 61 nA, the bias 72 nA and the sample block 23 nA (power bench of the same run).
 
 ![Core layout](cts_core_layout.png)
 
-doc/trim_span.png: trip against code at the three corners and over 8 mismatch samples at tt (trim sweep, DC fold; reset and sample read 5 to 10 C higher), drawn by `scripts/plot_trim_span.py` from the dev runs `signoff sim signoff/cts.toml trimsweep --corner C --samples 0` and `--corner tt --samples 8` of 2026-12-25. Over 8 samples at tt the trimmed trip (trip bench) lies between 83 and 86 C in seven; the eighth stopped on a timestep (signoff/pending).
+doc/trim_span.png: trip against code at the three corners and over 8 mismatch samples at tt (trim sweep, DC fold; reset and sample read 10 to 18 C higher), drawn by `make plots` (scripts/plot_trim_span.py) from the trim sweep runs of the same CI run of fb8aee9. Over the same 8 samples the trimmed trip (trip bench) lies between 83 and 86 C.
 
 ![Trip against code](trim_span.png)
 
