@@ -240,9 +240,9 @@ Figures are from dev runs of 2026-12-25 on the schematic (``signoff sim signoff/
        gave 2.18 C of the 3.09 C, M7 0.51 C, M3 0.58 C, the switches 0.43 C
        (doc/notes/core-mismatch-groups.md). The mirror is now 1u/16u: 1.98 C on the core
        alone, untrimmed_sigma 2.45 C in the macro (was 3.88 C), and trip_mismatch and
-       trim_span_high_mismatch are met. span_3sigma_low 64.8, 79.2 and 33.5 C (met) and
-       span_3sigma_high 82.7, 98.2 and 59.1 C (tt, ss_cold, ff_hot; dev run of 4d16236),
-       with one ff_hot sample unsolved at -40 C. M7 is not resized yet
+       trim_span_high_mismatch are met. span_3sigma_low 64.8, 79.2 and 32.8 C (met) and
+       span_3sigma_high 82.7, 98.2 and 59.0 C (tt, ss_cold, ff_hot; CI run of 4afa13f).
+       M7 is not resized yet
    * - R18
      - A fixed 1 pC reset may not lift VN near the fold at ss and 1.08 V
      - High
