@@ -18,7 +18,7 @@ rvh vhs vhold 10k
 xout vdda vdd 0 pbias vp vcmp vhold hotr cts_output
 * fixture: cmp at half the supply, where the inverter after it decides
 * Held in the first run and opened (1e15) for the second; 100 ohm, since the copies
-* on VP put about 6 uA into it, 0.6 mV.
+* on VP put microamps into it (cmp_half, printed, is within 1 mV of half the supply).
 vcm cms 0 {vdd/2}
 rcm cms xout.cmp 100
 

@@ -34,8 +34,9 @@ COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
-# Reset and sample read 5 to 10 C above the DC fold on this core (doc/notes/core-collapse-offset.md),
-# so the search starts 6 C above the fold. The guess only orders the runs.
+# Reset and sample read 5 to 10 C above the DC fold with the 4u mirror, and 10 to 18 C with the 16u
+# mirror (doc/notes/core-collapse-offset.md); the search starts 6 C above the fold and steps up from
+# there. The guess only orders the runs.
 DC_TO_TRANSIENT = 6
 
 # The readout's collapsed current is read at HOTTEST_C, the top of the fold's range. The loop counts as

@@ -21,8 +21,8 @@ Trip at every code, by DC solutions of the whole macro held in its settle phase
 ikick vdd xdut.vb dc 0
 .control
 set num_threads=1
-* Every operating point here needs gmin stepping, so the plain Newton attempt before it is skipped
-* (a fifth less time, the same trips).
+* At tt every operating point of codes 14 and 15 needed gmin stepping, so the plain Newton attempt
+* before it is skipped: a fifth less time, the same trips, and at ff code 0 now solves at -40 C.
 option noopiter
 save v(xdut.vb)
 let trips = vector(16)

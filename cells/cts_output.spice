@@ -25,7 +25,8 @@ xmsd4 nsk nsk VSS VSS sg13_lv_nmos w=1u l=4u
 
 * sink, 3/5 of a unit
 * Sized at half the supply, where cmp is decided: half a unit ran 18.5 nA there at ss_cold and
-* 105 C. Seven copies against it keep the margins of five against half a unit. Near the geometric
+* 105 C. With the 4u mirror, seven copies against it kept the margins of five against half a unit;
+* the 16u mirror moved the fold margin at ss_cold to 1.98 (pending). Near the geometric
 * middle of the fold current (least at ss) and the collapsed current (most at ff): retune copies
 * and sink together when the core's currents move.
 xmcn0 cmp nsk VSS VSS sg13_lv_nmos w=1u l=4u

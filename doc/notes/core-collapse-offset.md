@@ -7,3 +7,5 @@
 The reset's overshoot is not the cause: with a third of the reset charge (injector 5 um wide) the loop at 80 C still carried 48.8 nA at the second sample, against 51.2 nA with the full charge (debug transients of the macro at tt, code 9). At ss_cold the offset is 10.35 C (trip 84 C, code 1, fold 73.65 C) and at ff_hot 5.06 C (trip 71 C, code 15, fold 65.94 C).
 
 **Fix.** Not in the readout or the reset. The passage time scales with the VN capacitance over the loop current, so the fold offset is re-derived whenever the core's units are resized; the row stays pending with this figure until the core is faster.
+
+**Later, with the 16u mirror.** Lengthening the mirror from 4u to 16u (doc/notes/core-mismatch-groups.md) and the readout's copies with it put four times the gate area on VP. The offset grew by about 5 C: 13.03, 17.91 and 9.84 C at tt, ss_cold and ff_hot against 8.34, 12.47 and 6.04 C with the 4u mirror and the same readout (trip bench, CI run of 4afa13f and dev runs of the same day). The ss_cold trip now lies at 89 C at code 0, the lowest code. The mismatch gain was kept; the offset stays pending with the row fold_offset.
