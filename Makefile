@@ -63,6 +63,11 @@ check: setup logic logic-test netlist layout layout-rules bench-tests
 	tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+# the trim logic through the stock flow: violations and slack
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
 # LU.b and wide-line spacing of the core layout, by our own script
 .PHONY: layout-rules
 layout-rules: build/layout/cts_core.gds
@@ -92,6 +97,19 @@ crossings:
 # (build/signoff/cts); needs matplotlib
 plots:
 	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.png build/signoff/cts/spec/trimsweep/*/
+	$(PYTHON) scripts/plot_model.py bistability doc/bistability.png build/signoff/cts/spec/model/tt_vdd_1.2
+	$(PYTHON) scripts/plot_model.py period doc/period.png build/signoff/cts/spec/model/tt_vdd_1.2
+	$(PYTHON) scripts/plot_model.py yield doc/trim_yield.png $(YIELD_OUT)/*/spec/model/*/
+
+# the trim-yield record, 1,000 model chips at each corner (doc/notes/model-yield.md)
+YIELD_OUT ?= build/yield
+YIELD_CORNERS = tt ss_cold ff_hot
+
+.PHONY: yield $(addprefix yield-,$(YIELD_CORNERS))
+yield: $(addprefix yield-,$(YIELD_CORNERS))
+
+$(addprefix yield-,$(YIELD_CORNERS)): yield-%:
+	MODEL_YIELD_CHIPS=1000 $(SIGNOFF) sim signoff/cts.toml model --corner $* --samples 0 --out $(YIELD_OUT)/$*
 
 clean:
 	rm -rf build

@@ -34,10 +34,10 @@ COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
-# Reset and sample read 5 to 10 C above the DC fold with the 4u mirror, and 10 to 18 C with the 16u
-# mirror (doc/notes/core-collapse-offset.md); the search starts 6 C above the fold and steps up from
-# there. The guess only orders the runs.
-DC_TO_TRANSIENT = 6
+# Reset and sample read 10 to 18 C above the DC fold with the 16u mirror, 13 C at tt, where the
+# mismatch samples run (doc/notes/core-collapse-offset.md); the search starts 12 C above the fold.
+# The guess only orders the runs: 6 C cost about two runs more a search at tt.
+DC_TO_TRANSIENT = 12
 
 # The readout's collapsed current is read at HOTTEST_C, the top of the fold's range. The loop counts as
 # collapsed at a lower temperature when its copies carry less than COLLAPSED_FACTOR times that current:

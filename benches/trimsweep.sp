@@ -12,11 +12,14 @@ Trip at every code, by DC solutions of the whole macro held in its settle phase
 * go four steps further, so that a reversed carry step cannot read 0. A code that reads hot at
 * -40 C (a false trip at the cold end of the range) or cool at 150 C has no trip in the range; it
 * leaves the span and step figures unprinted, so their rows fail.
+* With ends=1 only codes 0 and 15 are solved, each on the full range, for the rows that hold the
+* span's ends against 3 sigma at every corner: a sixth of the runs.
 * The trip bench checks one code with reset and sample.
 .include ../benches/lib/macro.inc
 .include ../benches/lib/code.inc
-.param code0=0 code1=0 code2=0 code3=0
+.param code0=0 code1=0 code2=0 code3=0 ends=0
 .csparam vsup={vdd}
+.csparam ends={ends}
 * the kick, a test fixture outside the cells
 ikick vdd xdut.vb dc 0
 .control
@@ -109,6 +112,12 @@ while code < 16
     let trips[code] = 999
   end
   let code = code + 1
+  if ends = 1
+    while code < 15
+      let trips[code] = 999
+      let code = code + 1
+    end
+  end
 end
 let steps = vector(15)
 let index = 0
@@ -123,6 +132,18 @@ while index < 16
     let missing_codes = missing_codes + 1
   end
   let index = index + 1
+end
+if ends = 1
+  if trips[0] < 998
+    if trips[15] < 998
+      let code0_c = trips[0]
+      let code15_c = trips[15]
+      let low_code_c = min(code0_c, code15_c)
+      let high_code_c = max(code0_c, code15_c)
+      print code0_c code15_c low_code_c high_code_c
+    end
+  end
+  quit
 end
 print missing_codes
 print trips

@@ -260,7 +260,7 @@ The change of ports (cts_core brings out VP, cts_output reads VP in place of VB)
 reset were read once more, after they were built, by a reviewer who had no part in them. It
 worked the polarity, the load on VP, the overlap of SMP and RST, the comparator's currents and
 the reset charge through the netlists and the notes. Polarity, the SMP/RST interlock and the
-load on VP held. Five faults were found. V2 and V5 are mended; the others stand in
+load on VP held. Five faults were found. V2, V4 and V5 are mended; the others stand in
 signoff/pending.
 
 .. list-table::
@@ -303,10 +303,14 @@ signoff/pending.
      - The reset charge is 15 x 96 fF x (VDDA - \|Vgs\|), so it falls with the supply: about
        1.03 pC at ss, 1.08 V, 85 C against 0.96 pC needed, and less when cold; no row gates it
      - Medium
-     - A trip level of the second detector that does not follow VDDA, or a pulse ended at the
-       injector's compliance; rows on the phases bench's charge and VN lift at 1.08 V
-     - hysteresis_low_supply (met); no charge row yet (pending, reset_charge_supply)
-     - open
+     - A row on the reset charge at 1.08 V against the charge that lifts VB, with VN on it, from
+       the collapsed loop to point A one degree below the trimmed fold (the hysteresis run's
+       point), both from the model bench's block simulations; the injector widened from 15 to
+       17 units
+     - row reset_margin (at least 2, every corner); planted fault reset_injector_half
+     - mended: 2.43 (tt), 2.48 (ss_cold) and 2.07 (ff_hot) at 17 units, with the charges read
+       at the lift's temperature (M1 below); 2.26, 2.33 and 1.99 at 15 units read at 85 C
+       (``signoff sim signoff/cts.toml lift --corner C``, 2026-12-25); the fault reads 1.09 at ff_hot
    * - V5
      - The comparator sink meets the 20 nA floor only through its drain voltage: the floor bench
        reads it with cmp driven high, where it carries about 1.7 times its current at half the
@@ -316,3 +320,62 @@ signoff/pending.
      - floor bench, row bias_floor (sink_half_na)
      - mended: the factor was 1.22, not 1.7; the half-unit sink read 18.5 nA at ss_cold, and
        3/5 of a unit reads 24.1 nA there (tt 34.4, ff_hot 55.6)
+
+Review of the model bench
+=========================
+
+The model (model/cts_model.py) and its benches (benches/model.py: model and lift) were read
+after they were built by a reviewer who had no part in them, against the specification's model
+paragraph and the timing of a period. It rebuilt the model from the run folders of the dev runs
+and reproduced their trips, checked the period timing against the transistor decks (both read VB
+at the end of the third SMP, after two resets), the sign of every current and the trim rule
+against cts_trim, and planted 18 slips in copies of the code. Five faults were found; all are
+mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest result
+   * - M1
+     - reset_margin read the reset charge and C at 85 C and code 8, but the lift 1 C below the
+       fold (60 C at ff_hot): 2.206 printed against 2.085 at the lift's own temperature
+     - Medium
+     - The reset pulse and the ramp are run at the lift's temperature and the trimmed code
+     - row reset_margin
+     - see V4
+   * - M2
+     - The unit tests caught 2 of the 18 slips (a flipped readout, the sample read at the CLK
+       edge, C halved, a swapped sign, the yield rounded down, and more passed)
+     - Medium
+     - The ramp and pulse arithmetic became pure functions with tests of known answers; tests of
+       the readout's polarity, the trip search's edges, the reset's timing (solved segment by
+       segment), the lift charge and the yield in both orders
+     - tests/test_model.py
+     - 36 tests; seven of the slips, planted again one at a time, each fail them
+   * - M3
+     - The yield took the unrefined trip where the trimmed code was 0, 8 or 15, held codes flat
+       past the last one with a trip, and rounded grid trips up twice
+     - Low
+     - The trimmed code's own trip is used; chips follow the trip against ln K, straight on past
+       the codes known, with their units drawn through the K array; grid trips are taken half a
+       degree lower before rounding
+     - tests/test_model.py (Trim)
+     - ``make yield`` (doc/notes/model-yield.md)
+   * - M4
+     - A value that is not a number in a sweep passed every check and moved a trip by 1 C
+     - Low
+     - wrdata files, transfer curves and the period reject it
+     - tests/test_model.py (BadInputs, Columns)
+     - mended
+   * - M5
+     - The comparator threshold was read on a 5 mV sweep, which moved the trip by up to 0.35 C
+     - Low
+     - A 0.2 mV sweep about the 5 mV sweep's crossing
+     - row model_agreement
+     - see the README's table

@@ -74,19 +74,21 @@ Two commands do all the set-up on a fresh machine (they install what is missing 
 | `make trim` | The main job at tt: the trim search with cts_trim in d_cosim at the 85 C soak, the code it chose, and the trimmed trip by reset and sample on the 1 C grid (about 4 minutes of CPU at tt) |
 | `make check` | The tests: the core netlist against its generator and the readout's mirror copies against the core, the logic testbench, the core layout and our own LU.b and wide-line spacing check on it, the measurement and layout-rule tests, signoff/pending, the whole `signoff run` of both configurations, and each bench's run count and CPU time |
 
-`.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts, and `make layout-png` redraws doc/cts_core_layout.png. `make crossings` runs each block's shortest bench at the crossing corners outside CI (doc/notes/crossings.md). `scripts/core_scan.py` scans the core alone while sizing it (doc/notes/trim-span.md).
+`.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts, doc/bistability.png and doc/period.png from its model bench run at tt, and doc/trim_yield.png from `make yield`, which runs the model bench with 1,000 model chips at each corner (doc/notes/model-yield.md). `make layout-png` redraws doc/cts_core_layout.png, and `make flow` takes the trim logic through the stock OpenROAD flow alone. `make crossings` runs each block's shortest bench at the crossing corners outside CI (doc/notes/crossings.md). `scripts/core_scan.py` scans the core alone while sizing it (doc/notes/trim-span.md).
 
-The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for the trim logic (d_cosim's ivlng and the testbench), KLayout's Python module for the layout and the layout-rule check (installed from PyPI by the set-up if missing), Python 3 and GNU make; matplotlib only for `make plots`. The kit is IHP SG13G2 under PDK_ROOT (default /opt/pdk).
+The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for the trim logic (d_cosim's ivlng and the testbenches), KLayout's Python module for the layout and the layout-rule check (installed from PyPI by the set-up if missing), OpenROAD-flow-scripts with Yosys, OpenROAD and the kit's KLayout DRC deck for the logic's flow (FLOW_HOME, default /opt/orfs/flow), Python 3 with NumPy for the model, and GNU make; matplotlib only for `make plots`. The kit is IHP SG13G2 under PDK_ROOT (default /opt/pdk).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | One subcircuit a block: cts_core (typed out by scripts/gen_core.py, which `make check` compares), cts_bias, cts_sample, cts_output, and cts_top that wires them |
-| rtl/ | cts_trim.sv and its self-checking testbench (rtl/tb) |
-| benches/ | ngspice decks (trimsweep, floor, startup, phases, core_fold, cosim smoke), benches/macro.py, the command bench for every run that needs a trimmed code, and benches/crossings/ |
+| rtl/ | cts_trim.sv and its testbenches (rtl/tb): the behavioural-chip bench of `make logic-test`, the bench around model chips and the reset test |
+| model/ | cts_model.py, the real-number model: the loop's transfer curves, points A and B, VB through reset, settle and sample, and the trim rule |
+| benches/ | ngspice decks (trimsweep, floor, startup, phases, core_fold, cosim smoke), benches/macro.py, the command bench for every run that needs a trimmed code, benches/model.py (the model fitted from block simulations, its trip against the transistors', and the reset's margin), benches/logic.py (the logic in Icarus around model chips, and the reset test), and benches/crossings/ |
+| flow/ | run.py, the script that takes cts_trim through the stock OpenROAD flow and prints its violations and slack, with its configuration and constraints |
 | layout/ | cts_core.py, the klayout.db script that draws the core from its netlist with the kit's PCells, png.py for its picture, and the planted layout fault |
 | signoff/ | cts.toml, the locked cts.limits.toml, cts_core.toml for the drawn core, and the pending list |
-| scripts/ | gen_core.py (types out the core), core_scan.py (core-only fold and transfer scans), layout_rules.py (LU.b and wide-line spacing on a GDS), bench_cost.py, plot_trim_span.py, setup.sh |
-| doc/ | datasheet.md, design_review.rst, trim_span.png, cts_core_layout.png, and doc/notes/: one note for each design failure with its cause and fix, and trim-span.md with the trip at every code and the settings tried |
-| tests/ | Tests of the benches' measurement code, of the layout-rule script (cases drawn by tests/cases/layout_rule_cases.py) and of the readout-copy check (cases in tests/cases/readout_copy_cases.py), and tests/faults/ with the planted circuit fault |
+| scripts/ | gen_core.py (types out the core), core_scan.py (core-only fold and transfer scans), layout_rules.py (LU.b and wide-line spacing on a GDS), bench_cost.py, plot_trim_span.py and plot_model.py (the datasheet's plots), setup.sh |
+| doc/ | datasheet.md, design_review.rst, its plots (trim_span.png, bistability.png, period.png, trim_yield.png, cts_core_layout.png), and doc/notes/: one note for each design failure with its cause and fix, trim-span.md with the trip at every code and the settings tried, and model-yield.md with the yield record |
+| tests/ | Tests of the benches' measurement code and the model, of the layout-rule script (cases drawn by tests/cases/layout_rule_cases.py), of the readout-copy check (cases in tests/cases/readout_copy_cases.py) and of the logic bench (typed chips in tests/cases/logic_chips.py), and tests/faults/ with the planted circuit and logic faults |

@@ -15,7 +15,7 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 | VSS | ground | |
 | CLK | in | 10 kHz, 50% duty. Each period starts at the rising edge: sample (about 2 us), then a reset pulse (1.8 to 2.8 us), then the loop settles for the rest of the period |
 | rst_n | in | Power-on reset, asynchronous, active low. Sets CODE to 1111 (the highest trip), clears BUSY and DONE, holds HOT low |
-| trim_start | in | Raised by the test floor to start the search; HOT stays low while it is high |
+| trim_start | in | Raised by the test floor to start the search. It passes a two-stage synchroniser, so HOT goes low from the third CLK edge after it rises and stays low while it is high |
 | code_load | in | Level: while high and the search is idle, code_in is written into the code register at each CLK edge; hold it for two periods |
 | code_in[3:0] | in | Stored code from the MCU's non-volatile memory |
 | HOT | out | High when the die is above the trip. Low while BUSY or trim_start is high, and for the first two CLK edges after rst_n, until HOTR holds a valid sample |
@@ -55,8 +55,8 @@ doc/trim_span.png: trip against code at the three corners and over 8 mismatch sa
 
 1. Power up with rst_n low, then release it. The code register holds 1111, the highest trip, and HOT stays low for the first two CLK edges, so a warm die does not hold the MCU in reset before the macro has a valid sample.
 2. Soak the die at 85 C with CLK running at 10 kHz.
-3. Raise trim_start and hold it. The search starts on the third CLK edge after it, raises BUSY, and tries one bit every two periods. HOT stays low while BUSY is high and while trim_start is high.
-4. Wait for DONE (ten periods after trim_start). Read CODE[3:0] and store it in the MCU's non-volatile memory.
+3. Raise trim_start and hold it. The search starts on the third CLK edge after it, raises BUSY, and tries one bit every two periods. HOT is low from the third CLK edge after trim_start rises, while BUSY is high and while trim_start stays high. Until that edge HOT can still follow the macro for up to 2.5 periods.
+4. Wait for DONE, which rises at the eleventh CLK edge after trim_start rises (10 to 11 periods later). A test floor that times the search instead of watching DONE must allow twelve periods. Read CODE[3:0] and store it in the MCU's non-volatile memory.
 5. Release trim_start only after the code is stored. HOT then follows the macro.
 6. At every later power-up, after rst_n, drive code_in with the stored code and hold code_load high for two periods.
 
