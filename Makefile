@@ -96,7 +96,7 @@ crossings:
 # the datasheet's trip-against-code plot from the trim sweep runs of the last `make check`
 # (build/signoff/cts); needs matplotlib
 plots:
-	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.png build/signoff/cts/spec/trimsweep/*/
+	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.png build/signoff/cts/spec/trimsweep/*[a-z]_vdd_*/
 	$(PYTHON) scripts/plot_model.py bistability doc/bistability.png build/signoff/cts/spec/model/tt_vdd_1.2
 	$(PYTHON) scripts/plot_model.py period doc/period.png build/signoff/cts/spec/model/tt_vdd_1.2
 	$(PYTHON) scripts/plot_model.py yield doc/trim_yield.png $(YIELD_OUT)/*/spec/model/*/

@@ -366,7 +366,8 @@ mended.
        the codes known, with their units drawn through the K array; grid trips are taken half a
        degree lower before rounding
      - tests/test_model.py (Trim)
-     - ``make yield`` (doc/notes/model-yield.md)
+     - 100%, 72.1% and 3.4% of 1,000 chips at tt, ss_cold and ff_hot (``make yield``,
+       doc/notes/model-yield.md)
    * - M4
      - A value that is not a number in a sweep passed every check and moved a trip by 1 C
      - Low
@@ -378,4 +379,123 @@ mended.
      - Low
      - A 0.2 mV sweep about the 5 mV sweep's crossing
      - row model_agreement
-     - see the README's table
+     - 0 C at every corner (CI run of 2fffed4)
+
+Review of the logic benches and the flow
+========================================
+
+The logic's bench around model chips, its reset test and the flow script were read after they
+were built by a reviewer who had no part in them, against the specification's paragraph on logic
+and the trim procedure. It ran the benches on 20 mutants of a copy of cts_trim.sv, ran the
+reset test and the chips bench on the flow's gate-level netlists, and ran the flow once. The SDC,
+the slack of each corner (one corner a session, the flow's parasitics, the derate applied) and
+the router's and KLayout's counts held. Three faults were found; all are mended or written down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest result
+   * - L1
+     - Every search in the chips bench followed a reset, so three real slips passed it: DONE
+       left high when a second search starts, code_load blocked only while trim_start is high,
+       and a search that starts from the loaded code
+     - Medium
+     - A second search after the idle code_load with no reset between, trim_start released
+       once BUSY rises and code_load offered during it; the search held through reset is run 3
+     - row logic_bench
+     - the three slips now fail the bench 3272, 1227 and 360 times; the clean logic gives 0
+       failures over 1227 searches
+   * - L2
+     - flow/run.py's parsing and its worst of two corners had no tests: ``max`` in place of
+       ``min`` passed every test and would have printed the slow corner's hold slack
+     - Low
+     - The report counts, the slack lines and the worst of the corners are small functions
+       with tests
+     - tests/test_flow.py
+     - mended
+   * - L3
+     - The KLayout deck runs without its density rules, which the logic's flow leaves to the
+       chip's fill (9 density markers on the routed block), and only run.py said so
+     - Low
+     - Written down in the README and the datasheet beside the flow's figures
+     - README, datasheet
+     - written down
+
+Review of the guarded K array plan
+==================================
+
+The plan for the next core (doc/notes/core-guarded-array-plan.md: setting C, the array switched
+per group by T switches whose middle nodes follow VN through a follower on PBIAS, and the port
+change that brings PBIAS into cts_core) was read before any of it was built, by a reviewer who
+had no part in it. It typed setting C out with the plan's switches and follower and worked DC
+cases at every corner on one core (DC folds by the kick method, single-device decks; no
+transient, no mismatch run). What held: the open switches on the VN side leak 0.06 to 0.6 pA
+with the loop alive; the closed paths at ss, -40 C and 1.08 V are 7.1 kohm and at most 142 kohm;
+the follower stays within 2.5 to 4.3 mV of VN at ss; the collapsed loop at ff and 105 C carries
+5.2 nA in the seven copies against a 55.6 nA sink (margin about 10, against 0.95 now); every step
+of every code lies between 1.5 and 2.3 C at all three corners, the carry step included; the
+spread from ss to ff is 1 to 4 C; the DC trip moves 0.8 C from 1.08 to 1.32 V; and tying the
+guard to ground instead costs 2 to 7.6 C at ff. Five faults were found. The plan is revised
+below; nothing of it is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest result
+   * - G1
+     - The plan centres the DC window on 85 C, but setting C keeps the present core's
+       capacitance over current (1950 against 2000 um2 on VN, leg current 10.3 against 8.4 nA
+       at ss), so its reset-and-sample trips lie 10 to 18 C higher: code 0 near 94 C at ss,
+       86 C at tt, 82 C at ff, and no code reads hot at the ss soak
+     - High
+     - Put the collapse first: predict the offset with the real-number model (it reproduces
+       today's offsets to 0.1 C) and either cut C over I (the array units are 1200 of the 1950
+       um2 on VN) or centre each corner's DC window on 85 C less its offset
+     - row fold_offset; model bench on the new core
+     - plan revised; not built
+   * - G2
+     - M7 of eight 0.18u/0.75u carries about 3.75 mV of threshold sigma at 0.96 C per mV, and M3
+       of one 0.6u/13u about 1.4 mV at 1 C per mV: about 4 C of sigma against 1.6 C
+     - Medium
+     - M7 as four strings of 32 units (folds within 1 C of one string, fifth round), M3 as two
+       parallel strings of two 0.6u/13u
+     - rows trip_mismatch, span_3sigma_low and span_3sigma_high
+     - plan revised; not built
+   * - G3
+     - The follower's 30 nA tail and 8 nA more in the loop put bias, core and readout at 422
+       against 384 nA at code 7 (tt, 27 C): about 0.50 uA in all, over the 0.45 uA design budget
+     - Medium
+     - A quarter-unit tail saves 22 nA; the follower's offset moves the ff code-15 fold by only
+       0.25 C for 10 mV
+     - row power
+     - plan revised; not built
+   * - G4
+     - The 9-port cts_core is typed in cts_top, core_fold.sp, phases.sp, benches/model.py and
+       scripts/core_scan.py; core_fold.sp's VB-ratio collapse test reads setting C's folds 1.6
+       to 1.9 C early at ff; the layout script's group_of() stops on the new devices; the planted
+       fault k_array_double_weight stops applying; startup.sp's PBIAS load lacks the tail
+     - Medium
+     - All listed in the plan; core_fold.sp gets a PBIAS fixture and a loop-current test
+     - make check, signoff/cts_core.toml
+     - plan revised; not built
+   * - G5
+     - The follower's loop gain is 15.6 dB at ff and 85 C and -3 dB with the loop collapsed (VR
+       13 mV above a collapsed VN of 8 to 15 mV); no stability check is planned; B2's channel
+       sits on VN while closed, and a 0.15u/2u switch leaks 6.6 nA at ff and 105 C
+     - Low
+     - A loop-gain and phase-margin row for the follower at ff_hot and ss_cold with its real
+       load (131 to 141 degrees with the assumed sizes); A1, B1 and B2 at 0.15u/0.13u
+     - a stability bench of the follower
+     - plan revised; not built

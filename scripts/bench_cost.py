@@ -72,7 +72,7 @@ def main(argv):
         time = f"{cpu:9.0f} s CPU" if kind == "command" else f"{wall:8.0f} s wall"
         print(f"{name:<12} {runs:>12} {retries:>7} {time:>14}")
         for folder in missing:
-            print(f"{'':<12} {folder}: no run count or time printed (the run stopped early)")
+            print(f"{'':<12} {folder}: no run count or time printed (it runs no ngspice, or it stopped early)")
     total_cpu = sum(row[4] for row in rows)
     total_wall = sum(row[5] for row in rows)
     print(f"{'all':<12} {sum(row[2] for row in rows):>12} {sum(row[3] for row in rows):>7} "

@@ -58,7 +58,7 @@ def bistability(out, folder):
     axis.plot(rows[:, 0], rows[:, 1], color="tab:blue", label="point A (stable)")
     axis.plot(rows[:, 0], rows[:, 2], color="tab:blue", linestyle="--", label="point B (unstable)")
     axis.plot(rows[:, 0], rows[:, 3], color="tab:gray", label="collapsed loop")
-    axis.axvline(fold, color="tab:blue", linewidth=0.8, linestyle=":", label=f"DC fold ({fold:.0f} C)")
+    axis.axvline(fold, color="tab:blue", linewidth=0.8, linestyle=":", label=f"last whole degree with A ({fold:.0f} C)")
     axis.axvline(model, color="tab:orange", linewidth=1.0, label=f"trip, model ({model:.0f} C)")
     axis.axvline(trip, color="tab:red", linewidth=1.0, linestyle="--", label=f"trip, transistors ({trip:.0f} C)")
     axis.set_xlabel("temperature (C)")

@@ -20,7 +20,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-Every figure is on the schematic, from the `signoff run` inside `.ci/run` on a clean clone of commit 4afa13f (2026-12-25, 32 minutes on 8 cores, just over the 30 minutes that CI aims at; build/signoff/cts/spec/values.csv). That run ended SIGNOFF FAIL on signoff/cts.toml for one reason: span_3sigma_low, newly met there, still stood in signoff/pending, which has since been brought up to date. Its other figures equal those of the run of fb8aee9, which ended SIGNOFF OPEN on both configurations with both planted faults caught. The trim sweep, trip and trim benches take most of the time (scripts/bench_cost.py prints the table). The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 15,692 um2). The macro benches do not run on its extraction yet (signoff/pending, core_extracted). No figure comes from a model. Pending rows stand in signoff/pending with their reason.
+The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 2fffed4 (2026-12-25, 29.8 minutes on 8 cores; build/signoff/cts/spec/values.csv). It ended SIGNOFF OPEN on both configurations, with all four planted faults caught. Every macro figure is on the schematic. The model rows come from the real-number model, fitted in the same run from block simulations of the schematic. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 15,692 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. Pending rows stand in signoff/pending with their reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -33,8 +33,8 @@ Every figure is on the schematic, from the `signoff run` inside `.ci/run` on a c
 | trim_search | search against the exhaustive sweep, 85 C | at most 1 code | 0 | 0 | 0 | met |
 | supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 3 C | 0 C | 13 C | pending: ff_hot |
 | bias_floor | least bias or output branch, 105 C | at least 20 nA | 27.38 nA | 23.02 nA | 33.37 nA | met |
-| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 50.07 nA | 32.22 nA | 70.92 nA | met |
-| power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.4602 uA | | | met |
+| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 50.12 nA | 32.26 nA | 71.02 nA | met |
+| power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.4629 uA | | | met |
 | startup | bias settled after a ramp from zero | at most 100 us | 6.43 us | 8.05 us | 3.85 us | met |
 | trim_step | largest step | at most 3 C | 2.16 C | 2.55 C | 2.78 C | met |
 | trim_span_low | lowest-code trip | at most 85 C | 57.3 C | 71.0 C | 25.0 C | met |
@@ -44,24 +44,29 @@ Every figure is on the schematic, from the `signoff run` inside `.ci/run` on a c
 | trim_span_high_mismatch | highest-code trip, 8 samples | at least 85 C | 85.3 to 90.5 C | | | met |
 | untrimmed | middle-code trip | stretch | 74.0 C | 88.5 C | 46.4 C | printed |
 | untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 2.45 C | | | printed |
-| model_agreement, model_yield | model against transistors | at most 2 C; stretch | | | | pending: no model yet |
+| model_agreement | model's trimmed trip against the transistors' trip of the same code | at most 2 C | 0 C (85 C, code 7) | 0 C (89 C, code 0) | 0 C (75 C, code 15) | met |
+| model_yield | model chips trimmed into 80 to 90 C, 200 a corner | stretch | 100% | 71.5% | 2.5% | printed; 1,000 a corner in doc/notes/model-yield.md |
 | core_area | core bounding box | stretch | 15,692 um2 (signoff/cts_core.toml) | | | printed |
-| logic_bench, logic_reset | logic bench and reset test | 0 | | | | pending: not built |
-| flow_violations, flow_setup, flow_hold | stock OpenROAD flow | 0, 0 ns | | | | pending: no flow yet |
+| logic_bench | failures of cts_trim around 409 model chips, 1227 searches | 0 | 0 | | | met |
+| logic_reset | unknown outputs after reset, Icarus | 0 | 0 | | | met |
+| flow_violations | router and KLayout DRC markers of the routed logic, density rules left to the chip's fill | 0 | 0 | | | met |
+| flow_setup | worst setup slack, slow and fast, 5% derate | at least 0 ns | 8.7429 ns | | | met |
+| flow_hold | worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1165 ns | | | met |
 | powerup_75c (project) | HOT after power-up at 75 C before code_load | at most 0 | 0 | 0 | 1 | pending: ff_hot |
 | fold_offset (project) | reset-and-sample trip less the DC fold | at most 2 C | 13.03 C | 17.91 C | 9.84 C | pending |
 | hysteresis (project) | reads cool 1 C below the trip, started hot | 1 | 1 | 1 | 1 | met |
 | hysteresis_low_supply (project) | the same at 1.08 V below its fold | 1 | 1 | 1 | 1 | met |
-| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 2.746 | 1.983 | 4.208 | pending: ss_cold |
-| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 8.02 | 46.4 | 0.952 | pending: ff_hot |
-| reset_width (project) | RST pulse | at most 5 us | 2.47 us | 2.84 us | 2.05 us | met |
-| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.5 ns | 16.1 ns | 16.4 ns | met |
+| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 2.746 | 1.983 | 4.210 | pending: ss_cold |
+| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 8.018 | 46.4 | 0.952 | pending: ff_hot |
+| reset_width (project) | RST pulse | at most 5 us | 2.43 us | 2.80 us | 2.02 us | met |
+| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.5 ns | 16.0 ns | 16.4 ns | met |
+| reset_margin (project) | reset charge at 1.08 V over the charge from collapse to point A 1 C below the trimmed fold (model bench) | at least 2 | 2.425 | 2.481 | 2.069 | met |
 | min_step (project) | least step, 8 samples at tt | above 0 C | -0.52 to 1.92 C | | | pending: samples 4, 7 and 8 |
-| span_3sigma_low (project) | lowest-code trip plus 3 sigma | at most 85 C | 64.8 C | 79.2 C | 32.8 C | met |
-| span_3sigma_high (project) | highest-code trip less 3 sigma | at least 85 C | 82.7 C | 98.2 C | 59.0 C | pending: tt, ff_hot |
+| span_3sigma_low (project) | code-0 trip plus 3 sigma, 8 samples | at most 85 C | 64.8 C | 79.2 C | 32.8 C | met |
+| span_3sigma_high (project) | code-15 trip less 3 sigma, 8 samples | at least 85 C | 82.7 C | 98.2 C | 59.0 C | pending: tt, ff_hot |
 | fold_code15 (cts_core.toml) | code-15 fold on the extracted core | at least 85 C | 88.6 C | 105.1 C | 65.2 C | pending: ff_hot |
 
-The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep rows read the DC fold of each code from the loop itself. The core's collapse is made by its code switches' leakage into VN, which is why ff_hot falls out of the window (doc/notes/core-switch-leakage.md). The settings tried are in doc/notes/trim-span.md, with the curves in doc/trim_span.png. Its fifth round sizes a core whose own fold spreads 4 C from ss to ff with the switches' leakage taken away; that core needs switches that keep their leakage off VN and is not built yet.
+The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep rows read the DC fold of each code from the loop itself; the 3-sigma span rows solve codes 0 and 15 alone. The core's collapse is made by its code switches' leakage into VN, which is why ff_hot falls out of the window (doc/notes/core-switch-leakage.md). The settings tried are in doc/notes/trim-span.md, with the curves in doc/trim_span.png. Its fifth round sizes a core whose own fold spreads 4 C from ss to ff with the switches' leakage taken away. An array whose switches keep their leakage off VN is planned and has been through review (doc/notes/core-guarded-array-plan.md, doc/design_review.rst), and is not built. The real-number model puts the fold offset down to the loop's capacitance over its current: about a quarter of today's capacitance would meet the 2 C row (doc/notes/core-collapse-offset.md).
 
 ## Sign-off and commands
 
@@ -72,7 +77,7 @@ Two commands do all the set-up on a fresh machine (they install what is missing 
 | Command | What it does |
 |---|---|
 | `make trim` | The main job at tt: the trim search with cts_trim in d_cosim at the 85 C soak, the code it chose, and the trimmed trip by reset and sample on the 1 C grid (about 4 minutes of CPU at tt) |
-| `make check` | The tests: the core netlist against its generator and the readout's mirror copies against the core, the logic testbench, the core layout and our own LU.b and wide-line spacing check on it, the measurement and layout-rule tests, signoff/pending, the whole `signoff run` of both configurations, and each bench's run count and CPU time |
+| `make check` | The tests: the core netlist against its generator and the readout's mirror copies against the core, the logic testbench, the core layout and our own LU.b and wide-line spacing check on it, the unit tests of the measurement code, the model, the logic bench, the flow script and the layout rules, signoff/pending, the whole `signoff run` of both configurations (which runs the model bench, the logic's benches and its OpenROAD flow among the others), and each bench's run count and CPU time |
 
 `.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts, doc/bistability.png and doc/period.png from its model bench run at tt, and doc/trim_yield.png from `make yield`, which runs the model bench with 1,000 model chips at each corner (doc/notes/model-yield.md). `make layout-png` redraws doc/cts_core_layout.png, and `make flow` takes the trim logic through the stock OpenROAD flow alone. `make crossings` runs each block's shortest bench at the crossing corners outside CI (doc/notes/crossings.md). `scripts/core_scan.py` scans the core alone while sizing it (doc/notes/trim-span.md).
 

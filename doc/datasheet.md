@@ -4,7 +4,7 @@ IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V, -40 to 105 C. Figures are fr
 
 ## Function
 
-The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its operating point A and collapses to zero current (point B). Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. A comparator reads the loop current through seven copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
+The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its stable operating point A, which merges with the unstable point B, and collapses towards zero current. Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. A comparator reads the loop current through seven copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
 
 ## Pins
 
@@ -13,7 +13,7 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 | VDDA | supply | Analog supply, 1.08 to 1.32 V; the power figure is measured on it alone |
 | VDD | supply | Logic supply (cts_trim, code buffers, the kit inverter), same level as VDDA |
 | VSS | ground | |
-| CLK | in | 10 kHz, 50% duty. Each period starts at the rising edge: sample (about 2 us), then a reset pulse (1.8 to 2.8 us), then the loop settles for the rest of the period |
+| CLK | in | 10 kHz, 50% duty. Each period starts at the rising edge: sample (about 2 us), then a reset pulse (2.0 to 2.8 us), then the loop settles for the rest of the period |
 | rst_n | in | Power-on reset, asynchronous, active low. Sets CODE to 1111 (the highest trip), clears BUSY and DONE, holds HOT low |
 | trim_start | in | Raised by the test floor to start the search. It passes a two-stage synchroniser, so HOT goes low from the third CLK edge after it rises and stays low while it is high |
 | code_load | in | Level: while high and the search is idle, code_in is written into the code register at each CLK edge; hold it for two periods |
@@ -23,33 +23,80 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 | BUSY | out | High during the search (eight periods) |
 | DONE | out | High from the end of a search until the next search or rst_n |
 
+## Timing of a period
+
+Each period starts at the rising CLK edge. Figures from the phases bench of the CI run of 2fffed4 (2026-12-25).
+
+| Phase | Starts | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Sample (SMP): VCMP onto the hold capacitor; HOT changes only here | CLK rising edge | 2.33 us | 2.68 us | 1.93 us |
+| Reset (RST): current-limited lift of VB and VN | end of SMP, 16 ns later | 2.43 us | 2.80 us | 2.02 us |
+| Settle: the loop returns to point A below the trip, or collapses above it | end of RST | about 95 us | about 95 us | about 96 us |
+
+The reset injects about 1.3 pC at the 85 C soak (540 nA for 2.41 us at tt, model bench). At 1.08 V it is 2.07 to 2.48 times the charge that lifts the collapsed loop to point A one degree below the trimmed fold (row reset_margin).
+
 ## Main characteristics
 
-Schematic figures from the `signoff run` inside `.ci/run` on a clean clone of commit fb8aee9 (2026-12-25), at 1.2 V unless stated. The core's layout is signed off alone (signoff/cts_core.toml). The macro figures are not yet from its extraction.
+From the `signoff run` inside `.ci/run` on a clean clone of commit 2fffed4 (2026-12-25), at 1.2 V unless stated. Macro figures are from the schematic; the core's layout is signed off alone (signoff/cts_core.toml), and the macro figures are not yet from its extraction. Model figures come from the real-number model fitted in the same run.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Trimmed trip (reset and sample, 1 C grid), code chosen | 85 C, code 7 | 89 C, code 0 | 75 C, code 15 (missed) | 80 to 90 C |
 | Trimmed trip over 8 mismatch samples | 83 to 86 C | | | 80 to 90 C |
 | HOT held up to | 105 C | 105 C | 105 C | at least 105 C |
-| Trip, code 0 to code 15 (trim sweep, DC fold) | 57.3 to 88.5 C | 71.0 to 105.1 C | 25.0 to 65.1 C | code 15 at least 85 C, code 0 at most 85 C |
-| Largest step between codes | 2.16 C | 2.55 C | 2.78 C | at most 3 C |
-| Middle-code trip, sigma over 8 samples | 2.45 C | | | |
-| Trip shift, 1.08 V to 1.32 V | 3 C | 0 C | 13 C (missed) | at most 3 C |
-| Reset-and-sample trip above the DC fold | 13.03 C | 17.91 C | 9.84 C | at most 2 C (design budget) |
 | Reads cool after start with VB at 0 V, 70 C | 101.49 us | 101.45 us | 101.47 us | at most 200 us |
-| Average VDDA current, 27 C | 0.4602 uA | | | at most 0.6 uA (tt only) |
-| Reset pulse width | 2.47 us | 2.84 us | 2.05 us | at most 5 us |
+| Search against the exhaustive sweep at 85 C | 0 codes | 0 codes | 0 codes | at most 1 code |
+| Trip shift, 1.08 V to 1.32 V | 3 C | 0 C | 13 C (missed) | at most 3 C |
+| Least bias or output branch at 105 C | 27.38 nA | 23.02 nA | 33.37 nA | at least 20 nA |
+| Least loop branch at 70 C, trimmed | 50.12 nA | 32.26 nA | 71.02 nA | at least 20 nA |
+| Average VDDA current, 27 C | 0.4629 uA | | | at most 0.6 uA (tt only) |
 | Bias settled after a supply ramp from zero | 6.43 us | 8.05 us | 3.85 us | at most 100 us |
+| Trip, code 0 to code 15 (trim sweep, DC fold) | 57.3 to 88.5 C | 71.0 to 105.1 C | 25.0 to 65.1 C (missed) | code 15 at least 85 C, code 0 at most 85 C |
+| Largest step between codes | 2.16 C | 2.55 C | 2.78 C | at most 3 C |
+| Largest step, 8 samples at tt | 2.39 to 2.94 C | | | at most 3 C |
+| Middle-code trip, sigma over 8 samples | 2.45 C | | | |
+| Reset-and-sample trip above the DC fold | 13.03 C | 17.91 C | 9.84 C | at most 2 C (design budget, missed) |
+| Model's trimmed trip against the transistors' (model) | 0 C | 0 C | 0 C | at most 2 C |
+| Model chips trimmed into 80 to 90 C, 200 a corner (model) | 100% | 71.5% | 2.5% | |
 | Core area (drawn, bounding box) | 15,692 um2 | | | |
 
-Of the 0.4602 uA at tt, the core draws 305 nA, the output 61 nA, the bias 72 nA and the sample block 23 nA (power bench of the same run).
+Of the 0.4629 uA at tt, the core draws 307 nA, the output 61 nA, the bias 72 nA and the sample block 23 nA (power bench of the same run). Each period takes 1.35 pC in the sample phase, 3.59 pC in the reset phase and 41.45 pC in the settle phase.
 
-![Core layout](cts_core_layout.png)
-
-doc/trim_span.png: trip against code at the three corners and over 8 mismatch samples at tt (trim sweep, DC fold; reset and sample read 10 to 18 C higher), drawn by `make plots` (scripts/plot_trim_span.py) from the trim sweep runs of the same CI run of fb8aee9. Over the same 8 samples the trimmed trip (trip bench) lies between 83 and 86 C.
+doc/trim_span.png: trip against code at the three corners and over 8 mismatch samples at tt (trim sweep, DC fold; reset and sample read 10 to 18 C higher), drawn by `make plots` (scripts/plot_trim_span.py) from the trim sweep runs of the same CI run.
 
 ![Trip against code](trim_span.png)
+
+## Real-number model
+
+model/cts_model.py models VB against temperature and time in the terms of the reference's Fig. 2 (Critical Temperature Switch, Section II.A). At each corner the model bench (benches/model.py) simulates the blocks it needs and fits the model from them in the same run:
+
+- forced-VB DC sweeps of the loop with its neighbours give the two transfer curves, I1 (the M3 and M5 stack) and I2 (mirrored into VB by M1), with VP, on a 5 C grid from 10 to 110 C; the currents are interpolated in log between temperatures;
+- a slow ramp of VB up and down gives the capacitance of VB with VN and VP riding on it, read again at the trimmed code and its first trip;
+- one reset pulse gives its start, width and current;
+- a DC sweep of the readout gives the VP at which VCMP crosses half the supply.
+
+Points A and B are the crossings of the two curves, and the DC fold is where they meet. The model integrates C dVB/dt = I2 - I1 + Ireset through two periods and reads the comparator at the end of the last sample, as the transistor benches do, so it keeps the bistability, the reset's lift, the slow passage past the lost point A, and the sample. It runs cts_trim's search at the 85 C soak and finds its own trip of that code on the 1 C grid, which the bench holds against the transistors' reset-and-sample trip of the same code.
+
+| Model bench, CI run of 2fffed4 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trimmed code, model's trip, transistors' trip | 7, 85 C, 85 C | 0, 89 C, 89 C | 15, 75 C, 75 C |
+| Code 0: DC fold, model's trip | 57.27 C, 73 C | 71.04 C, 90 C | 25.04 C, 36 C |
+| Code 8: DC fold, model's trip | 73.96 C, 86 C | 88.56 C, 104 C | 46.38 C, 56 C |
+| Code 15: DC fold, model's trip | 88.52 C, 99 C | 105.07 C, above 110 C | 65.08 C, 74 C |
+
+The trips of codes 0, 8 and 15 use the capacitance read at code 8 and the soak; the trimmed code's uses its own. The trim-yield record (1,000 model chips a corner, `make yield`) is in doc/notes/model-yield.md: 100%, 72.1% and 3.4% at tt, ss_cold and ff_hot.
+
+doc/bistability.png: points A and B of the trimmed code at tt against temperature, from the model bench's curves of the CI run, with the trip of the model and of the transistors. doc/period.png: the second period of the transistor runs one degree below and at the trip at tt, with the model's VB beside them (same run). doc/trim_yield.png: the trimmed trips of the 1,000-chip record. All three are drawn by scripts/plot_model.py (`make plots`).
+
+![Operating points of the loop](bistability.png)
+
+![One period near the trip](period.png)
+
+![Trim yield of model chips](trim_yield.png)
+
+## Trim logic
+
+cts_trim is checked in Icarus around 409 model chips (400 drawn from Eq. 10 of the reference with their units mismatched, 9 typed), with 1227 searches: the returned code against the exhaustive rule, HOT low while BUSY and while trim_start is high, code_load idle and during a search, a start held through reset and the 75 C power-up. The CI run found 0 failures. A reset test with every input unknown before and during rst_n found 0 unknown outputs. Through the stock OpenROAD flow on sg13g2_stdcell (flow/run.py), the routed block has 0 router and KLayout DRC markers, and its worst slack over the slow and fast corners with a 5% derate is 8.74 ns for setup and 0.117 ns for hold. The KLayout deck runs without its density rules, which the chip's fill decides.
 
 ## Trim procedure on the test floor
 
@@ -62,6 +109,12 @@ doc/trim_span.png: trip against code at the three corners and over 8 mismatch sa
 
 The search keeps, bit by bit from the top, each bit whose trial still reads hot at the soak: it returns the code with the highest trip that reads hot at 85 C, so the trimmed trip lies one step or less below 85 C. Where no code reads hot it returns 0, and where every code does, 15.
 
+## Layout
+
+The core is drawn by layout/cts_core.py with the kit's PCells: the K units of M5 and M6 in one common-centroid array with a dummy ring, and one row of the other devices below a wiring channel, the mirror legs of M1 and M2 interdigitated with dummies at the ends (doc/cts_core_layout.png, `make layout-png`).
+
+![Core layout](cts_core_layout.png)
+
 ## Not yet characterised
 
-The macro on the extracted core, the real-number model and its yield, and the logic's routed timing. See signoff/pending.
+The macro on the extracted core (signoff/pending, core_extracted).

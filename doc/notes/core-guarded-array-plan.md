@@ -1,0 +1,77 @@
+# Plan: a K array whose switches keep their leakage off VN
+
+This is the plan for the next core, written before any of it is built. It changes a block's ports
+(cts_core gains PBIAS), so it goes through a design review first (doc/design_review.rst).
+
+## Why
+
+The present core collapses because its array switches leak into VN, about 1 to 1.5 nA for each lv
+NMOS with VN across it at ff and 88 C, whatever its size (doc/notes/core-switch-leakage.md). Fifteen
+such switches move the fold of the loop by 12 C at tt and 44 C at ff, which puts the whole window
+at ff_hot below 85 C. With the switches' leakage taken away in simulation, setting C of
+doc/notes/trim-span.md (fifth round) folds within 4 C from ss to ff at every code, with steps of
+2.5 C at most and 144 nA a branch at code 8 at tt. A first guarded switch, with its middle node
+pulled to VDDA while open, leaked into VN while the loop collapsed and held it alive at ff. So the
+guard has to follow VN in both states.
+
+## Core
+
+Setting C: M5 of 11 base units of three 0.5u/10u in series, array units of sixteen 0.5u/10u in
+series (1, 2, 4 and 8 of them), M6 of 39 units of three, M7 one string of eight 0.18u/0.75u, M3
+one 0.6u/13u, the 1u/16u mirror. M7's matching (R17) is left for a later step.
+
+## Switches, per group and not per unit
+
+Group n's units join their sources at node s(n). Two T switches of two lv NMOS each serve it:
+
+| Path | Devices | Closed while | Middle node while open |
+|---|---|---|---|
+| to ground | s(n) - A1 - g(n) - A2 - VSS | group n is in | g(n) tied to VR by A3 |
+| to VN | VN - B1 - h(n) - B2 - s(n) | group n is out | h(n) tied to VR by B3 |
+
+VR follows VN. An open T then has about 0 V across its device on the unit's side (A1) or on VN's
+side (B1), so neither passes leakage from VN, and the open T's other device leaks from VR, which
+is driven. B1 and A1 see only the offset between VR and VN. B1's gate sits over VN while closed, so
+it is a minimum device (0.15u/0.13u, 0.02 um2): at ff and 85 C its gate current is about 0.05 nA,
+against 0.7 nA for the 0.15u/2u switches of the fifth round. A1, A2, B2 and the guard switches
+carry no current from VN and are sized for their on-resistance only.
+
+## VR: a follower of VN
+
+VR is the output of a unity-gain follower: a PMOS input pair, 4u/4u each for an offset sigma of a
+few millivolts, an NMOS mirror load, and a tail of one 30 nA unit from PBIAS. A PMOS pair works
+with its inputs at 0 V, so VR follows VN down to the collapsed loop (20 to 60 mV). Its output
+drives only the channels of open switches: their leakage at ff and 105 C (a few nA) and junctions
+of a few fF. The follower's input adds about 16 um2 of gate to VN's 1950 um2.
+
+The tail comes from PBIAS, not from the loop, because the guard must hold while the loop
+collapses; this is the port change. It adds one unit current (30 nA, 7% of the power at tt).
+
+## Revised after review
+
+The review (doc/design_review.rst, G1 to G5) worked the plan at DC and found it sound there, with
+five faults that change it:
+
+- The collapse comes first (G1). Setting C has the present core's capacitance over current, so
+  its reset-and-sample trips would lie 10 to 18 C above its DC folds, and at ss no code would read
+  hot at the soak. The real-number model predicts that offset from block simulations, so each
+  candidate is run through the model bench before anything else, and C over I is cut (the array
+  units are 1200 of the 1950 um2 on VN) or each corner's DC window is centred on 85 C less its
+  offset.
+- M7 is four strings of 32 units and M3 two parallel strings of two 0.6u/13u, for matching (G2).
+- The follower's tail is a quarter of a unit, about 8 nA (G3).
+- The port change also touches cts_top, core_fold.sp (which gets a PBIAS fixture and a collapse
+  test on the loop current), phases.sp, benches/model.py, scripts/core_scan.py, the layout
+  script's device groups, the planted fault k_array_double_weight and startup.sp's PBIAS load (G4).
+- A1, B1 and B2 are 0.15u/0.13u, and the follower gets a loop-gain and phase-margin bench (G5).
+
+## Checks, in order
+
+0. The model bench on the candidate at every corner: fold offset and trimmed trip.
+1. DC folds of codes 0, 8 and 15 at ss, tt and ff with every switch at its own corner
+   (scripts/core_scan.py): spread at most 17 C, steps at most 2.5 C, the middle code near 85 C.
+2. The collapsed loop at ff and 105 C carries at most half the readout's sink.
+3. Mismatch, 8 samples at tt, with the follower's offset: middle-code sigma and every step above 0.
+4. Start-up of the loop and the follower from a ramp of VDDA at each corner; the follower must not
+   hold VN up while the loop is collapsed.
+5. Reset-and-sample trip and the trim sweep of the whole macro, power, and the layout.
