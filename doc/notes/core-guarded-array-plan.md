@@ -75,3 +75,26 @@ five faults that change it:
 4. Start-up of the loop and the follower from a ramp of VDDA at each corner; the follower must not
    hold VN up while the loop is collapsed.
 5. Reset-and-sample trip and the trim sweep of the whole macro, power, and the layout.
+
+## Check 0 on the reviewed candidate
+
+The candidate of the review (setting C typed by `scripts/gen_core.py --out`, its array switched per
+group by T switches of 0.15u/0.13u, the follower with a quarter-unit tail; a scratch netlist, not
+committed) was run through the model bench at each corner in a scratch copy of the project, with
+cts_top and the bench's held deck given the new PBIAS and VR ports (`signoff sim signoff/cts.toml
+model --corner C --samples 0`, 2026-12-25). In C:
+
+| Corner | DC fold, codes 0 / 8 / 15 | Model's trip, codes 0 / 8 | Trimmed code, model's trip, transistors' trip |
+|---|---|---|---|
+| tt | 72.3 / 85.6 / 99.4 | 96 / 110 | 0, 97, 97 |
+| ss_cold | 76.0 / 88.9 / 102.4 | 102 / above 110 | 0, 103, not run |
+| ff_hot | 71.3 / 84.8 / 97.9 | 92 / 105 | 0, 93, 93 |
+
+The guard works: the DC folds now spread 4.7 C at code 0 and 4.5 C at code 15 from ss to ff,
+against 46 C at code 0 and 40 C at code 15 on the present core. But the reset-and-sample trips lie
+21 to 26 C above the folds, against 10 to 18 C today, so code 0 already trips at 92 to 103 C and
+every corner trims to code 0. The model agreed with the transistors to 0 C on this core too. At ss
+the bench stopped before its transistor run, because only code 0 trips below 110 C and the yield
+needs two codes. The next step is the one G1 names: cut the capacitance over the current near the
+fold (the model says a quarter of the capacitance brings today's offset to about 2 C), then lower
+the DC window by the offset that remains.
