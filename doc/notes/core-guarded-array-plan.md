@@ -98,3 +98,35 @@ the bench stopped before its transistor run, because only code 0 trips below 110
 needs two codes. The next step is the one G1 names: cut the capacitance over the current near the
 fold (the model says a quarter of the capacitance brings today's offset to about 2 C), then lower
 the DC window by the offset that remains.
+
+## Lowering the window
+
+Two more candidates lowered the window of the first (the same scratch method and bench, 2026-12-25):
+
+- M3 of 0.6u/5u instead of 13u lowered the DC folds of code 0 by 22.5 C at tt but 30.2 C at ff
+  (49.8 and 41.1 C), so it brings the corner spread back. At ff_hot the search chose code 15 and
+  the model's trip was 75 C. The runs at tt and ss_cold were stopped before their transistor runs.
+- A smaller K, by fewer M6 units (27 and 32 instead of 39), moves every corner alike:
+
+| M6 units | Corner | DC fold, codes 0 / 8 / 15 | Model's trip, codes 0 / 8 / 15 | Trimmed code, model's trip, transistors' trip | Model yield, 200 chips |
+|---|---|---|---|---|---|
+| 27 | tt | 43.9 / 58.1 / 72.2 | 68 / 83 / 98 | 9, 85, 85 | 100% |
+| 27 | ss_cold | 48.0 / 61.9 / 75.6 | 74 / 89 / 104 | 6, 86, 86 | 100% |
+| 27 | ff_hot | 42.6 / 57.3 / 71.6 | 63 / 78 / 92 | 11, 83, 84 | 100% |
+| 32 | tt | 58.1 / 71.6 / 85.3 | 83 / 96 / 110 | 1, 85, not run | 99.5% |
+| 32 | ss_cold | 61.9 / 75.1 / 88.5 | 88 / 102 / above 110 | 0, 89, 89 | 72.0% |
+| 32 | ff_hot | 56.9 / 70.8 / 84.5 | 78 / 91 / 104 | 4, 85, 85 | 100% |
+
+With 27 M6 units the macro trims to 85, 86 and 84 C at tt, ss_cold and ff_hot on the transistors,
+inside the 82 to 88 C stretch row at every corner, where the present core trims to 75 C at ff_hot.
+Its reset-and-sample window runs from 63 to 104 C across the corners, and its DC folds spread 5 C.
+
+It cannot land as it stands. Its trips lie 24 to 29 C above its DC folds, so every row that reads
+the trim sweep's DC folds (trim_span_high and its mismatch and 3-sigma rows, and fold_code15 of the
+drawn core) would read code 15 at 72 to 76 C and fail, although code 15 trips at 92 to 104 C. The
+trim sweep reads DC folds because they stood for the trip when the offset was small. So the next
+core must either bring the offset down (about an eighth of the capacitance over current, by the
+model, for this core), or the trim sweep must read each code's reset-and-sample trip, for example
+through the model from the same DC sweeps, at a cost that CI can carry. The mismatch (G2), the
+power (G3), the port change (G4), the follower's stability (G5), the layout and the planted fault
+k_array_double_weight are not done for any of these candidates.
