@@ -130,3 +130,21 @@ model, for this core), or the trim sweep must read each code's reset-and-sample 
 through the model from the same DC sweeps, at a cost that CI can carry. The mismatch (G2), the
 power (G3), the port change (G4), the follower's stability (G5), the layout and the planted fault
 k_array_double_weight are not done for any of these candidates.
+
+## Shorter units
+
+Shorter M5 and M6 units (27 M6 units, the same scratch method, 2026-12-25) cut the capacitance and
+the offset, but bring back the corner spread and lower the window:
+
+| Units | C of VB at 0.4 V, tt | DC fold of code 0, ss / tt / ff | Trip above the DC fold, codes 0 and 15 |
+|---|---|---|---|
+| 0.5u/10u (above) | 2.0 pF | 48.0 / 43.9 / 42.6 C | 24 to 29 C |
+| 0.5u/5u | 1.25 pF | 41.3 / not run / 28.7 C | 8 to 13 C |
+| 0.5u/2.5u | 0.98 pF | 38.7 / 27.5 / 19.3 C | 5 to 8 C |
+
+All three searches chose code 15, with trips of 47 to 77 C. At tt with 0.5u/5u units the model
+bench stopped because the model read one code cool at 60 C above a hot 44 C; that case was not
+looked into. The spread comes back because short units carry the short-channel threshold shift
+that the long units kept out of M5 and M6. A core that meets both the fold offset and the spread
+needs its capacitance cut elsewhere (the mirror's 16u legs and the readout's copies on VP, or fewer
+and wider units), with K raised to lift the window back.
