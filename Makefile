@@ -20,9 +20,9 @@ build/rtl/cts_trim.vvp: rtl/cts_trim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $<
 
-logic-test: rtl/cts_trim.sv rtl/tb/cts_trim_tb.sv
+logic-test: rtl/cts_trim.sv rtl/tb/cts_trim_tb.sv rtl/tb/cts_trim_timing.svh
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -Wall -o build/rtl/cts_trim_tb.vvp $^
+	$(IVERILOG) -g2012 -Wall -I rtl/tb -o build/rtl/cts_trim_tb.vvp rtl/cts_trim.sv rtl/tb/cts_trim_tb.sv
 	$(VVP) -n build/rtl/cts_trim_tb.vvp
 
 # the core netlist is typed out by its script; fail if the committed one differs
@@ -93,10 +93,12 @@ crossings:
 	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) trimsweep --corner $$corner --samples 0 --out $(CROSSINGS_OUT)/trimsweep_$$corner -j 1 || exit 1; \
 	done
 
-# the datasheet's trip-against-code plot from the trim sweep runs of the last `make check`
-# (build/signoff/cts); needs matplotlib
+SWEEP_RUNS = $(foreach run,$(wildcard build/signoff/cts/spec/trimsweep/*/),$(if $(findstring _ends_,$(run)),,$(run)))
+
+# the datasheet's plots from the runs of the last `make check` (build/signoff/cts) and of
+# `make yield`; needs matplotlib. The trim sweep's runs with ends=1 hold codes 0 and 15 alone.
 plots:
-	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.png build/signoff/cts/spec/trimsweep/*[a-z]_vdd_*/
+	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.png $(SWEEP_RUNS)
 	$(PYTHON) scripts/plot_model.py bistability doc/bistability.png build/signoff/cts/spec/model/tt_vdd_1.2
 	$(PYTHON) scripts/plot_model.py period doc/period.png build/signoff/cts/spec/model/tt_vdd_1.2
 	$(PYTHON) scripts/plot_model.py yield doc/trim_yield.png $(YIELD_OUT)/*/spec/model/*/

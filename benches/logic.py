@@ -149,7 +149,8 @@ def run(command, folder, log):
 
 
 def simulate(folder, testbench, name, plusargs=()):
-    run(["iverilog", "-g2012", "-Wall", "-o", f"{name}.vvp", str(RTL), str(testbench)], folder, f"{name}_build.log")
+    run(["iverilog", "-g2012", "-Wall", "-I", str(testbench.parent), "-o", f"{name}.vvp", str(RTL), str(testbench)],
+        folder, f"{name}_build.log")
     return run(["vvp", "-n", f"{name}.vvp", *plusargs], folder, f"{name}.log")
 
 

@@ -15,8 +15,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from cts_model import SOAK_C, exhaustive_code  # noqa: E402,F401  the trim rule, kept in one place
+
 PERIOD_US = 100.0
-SOAK_C = 85
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:\s.*)?$")
 FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^\s*ERROR\b|can not be reused|"
                      r"mismatched XSPICE|failed!|out of interval", re.M)
@@ -36,7 +38,7 @@ INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 # Reset and sample read 10 to 18 C above the DC fold with the 16u mirror, 13 C at tt, where the
 # mismatch samples run (doc/notes/core-collapse-offset.md); the search starts 12 C above the fold.
-# The guess only orders the runs: 6 C cost about two runs more a search at tt.
+# The guess only orders the runs: from 6 C the trip at tt took six runs, from 12 C two.
 DC_TO_TRANSIENT = 12
 
 # The readout's collapsed current is read at HOTTEST_C, the top of the fold's range. The loop counts as
@@ -162,12 +164,6 @@ def trip_in_range(reads_hot, guess, low, high):
     if trip == high and not hot(high):
         raise SimulationError(f"reads cool at {high} C, the top of the trip search")
     return trip
-
-
-def exhaustive_code(hot_by_code):
-    """The trim rule on a full sweep: the highest code still reading hot, or code 0 if none does."""
-    hot = [code for code, reads in enumerate(hot_by_code) if reads]
-    return max(hot) if hot else 0
 
 
 def bisection_trials(low, high, step):
@@ -528,22 +524,23 @@ BENCHES = {"trip": bench_trip, "trim": bench_trim, "recovery": bench_recovery, "
            "powerup": bench_powerup}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: macro.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=BENCHES, script="macro.py", errors=(SimulationError,)):
+    """Run one bench by name, then print its ngspice runs and their CPU time; any of errors fails it."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: {script} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     bench = Bench()
     try:
-        BENCHES[argv[1]](bench)
+        benches[argv[1]](bench)
         failed = None
-    except SimulationError as error:
+    except errors as error:
         failed = error
     print(f"runs = {bench.runs}")
     print(f"retries = {bench.retries}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     if failed:
-        print(f"macro.py {argv[1]}: {failed}", file=sys.stderr)
+        print(f"{script} {argv[1]}: {failed}", file=sys.stderr)
         return 1
     return 0
 

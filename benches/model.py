@@ -5,7 +5,6 @@ and its trip is held against the transistors' reset-and-sample trip of the same 
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -16,7 +15,8 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cts_model  # noqa: E402
-from macro import (PERIOD_US, SOAK_C, TRIP_HIGH, TRIP_LOW, Bench, SimulationError, code_bits,  # noqa: E402
+import macro  # noqa: E402
+from macro import (PERIOD_US, SOAK_C, TRIP_HIGH, TRIP_LOW, SimulationError, code_bits,  # noqa: E402
                    trip_in_range)
 
 # forced-VB sweeps: the grid of the transfer curves
@@ -45,16 +45,18 @@ YIELD_CHIPS, YIELD_SEED = int(os.environ.get("MODEL_YIELD_CHIPS", "200")), 1
 MISMATCH_SIGMA_C, UNIT_SIGMA = 2.45, 0.05
 TRIP_WINDOW = (80.0, 90.0)
 
-# The loop with the blocks on VB and VP, CLK held low (no reset, no sample) or clocked, the code from
-# the params; VB or VP is forced by a source that each deck adds
-HELD = """* loop and its neighbours
-vsupa supa 0 {vdd}
+# supplies as in benches/lib/macro.inc
+SUPPLIES = """vsupa supa 0 {vdd}
 rsupa supa vdda 10
 csupa vdda 0 1n
 vsupd supd 0 {vdd}
 rsupd supd vdd 10
 csupd vdd 0 1n
-vclk clks 0 CLOCK
+"""
+
+# The loop with the blocks on VB and VP, CLK held low (no reset, no sample) or clocked, the code from
+# the params; VB or VP is forced by a source that each deck adds
+HELD = "* loop and its neighbours\n" + SUPPLIES + """vclk clks 0 CLOCK
 xbclk clk clks vdd 0 sg13g2_buf_1
 xdut.xbias vdda 0 xdut.pbias cts_bias
 xdut.xcore vdda 0 xdut.vb xdut.vn xdut.vp code0 code1 code2 code3 cts_core
@@ -62,14 +64,7 @@ xdut.xsample vdda 0 clk xdut.pbias xdut.vb xdut.vcmp xdut.vhold cts_sample
 OUTPUT"""
 
 # The readout alone, VP forced, for the comparator's threshold
-READOUT = """* readout on its bias
-vsupa supa 0 {vdd}
-rsupa supa vdda 10
-csupa vdda 0 1n
-vsupd supd 0 {vdd}
-rsupd supd vdd 10
-csupd vdd 0 1n
-xdut.xbias vdda 0 xdut.pbias cts_bias
+READOUT = "* readout on its bias\n" + SUPPLIES + """xdut.xbias vdda 0 xdut.pbias cts_bias
 xdut.xoutput vdda vdd 0 xdut.pbias xdut.vp xdut.vcmp xdut.vhold xdut.hotr cts_output
 vhold xdut.vhold 0 dc 0
 """
@@ -127,7 +122,8 @@ def transfer_curves(bench, code, temps, tag, vdd=None):
     rows = [read_columns(bench.folder / f"curve{tag}_{index}.txt", 3) for index in range(len(temps))]
     vb = rows[0][0]
     net, i1, vp = (np.array([row[1][column] for row in rows]) for column in range(3))
-    # the source takes in what the loop drives into VB, so its current is I2 - I1
+    # the source takes in what the loop drives into VB, so its current is I2 - I1; both are floored at
+    # 1 fA for their logarithm, which only the collapsed loop near 0 V reaches
     i1 = np.maximum(i1, 1e-15)
     return cts_model.Curves(temps, vb, i1, np.maximum(i1 + net, 1e-15), vp)
 
@@ -279,10 +275,11 @@ class Model:
         (self.bench.folder / "bistability.txt").write_text("\n".join(rows) + "\n")
 
     def fold(self, code):
+        """The DC fold of a code, or the reason that the curves hold none."""
         try:
-            return cts_model.dc_fold(self.code_curves(code))
-        except ValueError:
-            return None
+            return cts_model.dc_fold(self.code_curves(code)), None
+        except ValueError as error:
+            return None, str(error)
 
 
 def lift_charge(curves, cap_vb, cap, temp):
@@ -344,10 +341,14 @@ def trimmed_trips(trips, seed, count):
     return trimmed
 
 
+def share_inside(trimmed):
+    """Share of trimmed trips that lie in the window, in percent."""
+    return 100.0 * sum(TRIP_WINDOW[0] <= trip <= TRIP_WINDOW[1] for trip in trimmed) / len(trimmed)
+
+
 def trim_yield(trips, seed, count):
     """Share of the chips whose trimmed trip lies in the window, in percent."""
-    trimmed = trimmed_trips(trips, seed, count)
-    return 100.0 * sum(TRIP_WINDOW[0] <= trip <= TRIP_WINDOW[1] for trip in trimmed) / count
+    return share_inside(trimmed_trips(trips, seed, count))
 
 
 def run(bench):
@@ -368,19 +369,18 @@ def run(bench):
 
     # codes 0, 8 and 15 with C read at code 8 and the soak; the yield takes the trimmed code's own
     trips = {}
+    # a code without a fold or a trip in the curves' range says so in words, which no row reads
     for each in PRINTED_CODES:
-        fold = model.fold(each)
+        fold, why = model.fold(each)
         trips[each] = model.trip(each)
-        if fold is not None:
-            print(f"fold_code{each}_c = {fold:.2f}")
-        if trips[each] is not None:
-            print(f"model_trip_code{each}_c = {trips[each]:.0f}")
+        print(f"fold_code{each}_c = {fold:.2f}" if fold is not None else f"code {each}: no DC fold, {why}")
+        print(f"model_trip_code{each}_c = {trips[each]:.0f}" if trips[each] is not None
+              else f"code {each}: the model reads cool up to {CURVE_HIGH_C:.0f} C")
     trips[code] = trip
     trimmed = trimmed_trips(trips, YIELD_SEED, YIELD_CHIPS)
     (bench.folder / "yield_trips.txt").write_text("".join(f"{trip}\n" for trip in trimmed))
-    inside = sum(TRIP_WINDOW[0] <= trip <= TRIP_WINDOW[1] for trip in trimmed)
     print(f"yield_chips = {len(trimmed)}")
-    print(f"trim_yield_pct = {100.0 * inside / len(trimmed):.1f}")
+    print(f"trim_yield_pct = {share_inside(trimmed):.1f}")
 
     # the transistors last: the same code by reset and sample on the 1 C grid, from the model's trip
     def reads_hot(temp):
@@ -408,24 +408,5 @@ def lift(bench):
 BENCHES = {"agreement": run, "lift": lift}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: model.py {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = Bench()
-    try:
-        BENCHES[argv[1]](bench)
-        failed = None
-    except (SimulationError, ValueError) as error:
-        failed = error
-    print(f"runs = {bench.runs}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
-    if failed:
-        print(f"model.py: {failed}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(macro.main(sys.argv, BENCHES, "model.py", (SimulationError, ValueError)))

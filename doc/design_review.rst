@@ -357,7 +357,7 @@ mended.
        the readout's polarity, the trip search's edges, the reset's timing (solved segment by
        segment), the lift charge and the yield in both orders
      - tests/test_model.py
-     - 36 tests; seven of the slips, planted again one at a time, each fail them
+     - 37 tests; seven of the slips, planted again one at a time, each fail them
    * - M3
      - The yield took the unrefined trip where the trimmed code was 0, 8 or 15, held codes flat
        past the last one with a trip, and rounded grid trips up twice

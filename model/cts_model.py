@@ -1,16 +1,23 @@
 """Real-number model of the critical temperature switch: VB against temperature, code and time."""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import gen_core  # noqa: E402
 
 BOLTZMANN_Q = 8.617333e-5     # k/q, V/K
 KELVIN = 273.15
 SOAK_C = 85.0
 
-# K array: M6 units over the M5 units that are on; group n is on while CODEn is low
-M6_UNITS = 90
-M5_BASE_UNITS = 28
+# K array as scripts/gen_core.py types it: M6 units over the M5 units that are on, group n on while
+# CODEn is low; an array unit carries UNIT_SERIES / ARRAY_UNIT_SERIES of a base unit
+M6_UNITS = gen_core.M6_DEVICES * gen_core.M6_FINGERS
+M5_BASE_UNITS = gen_core.BASE_UNITS
+ARRAY_UNIT_WEIGHT = gen_core.UNIT_SERIES / gen_core.ARRAY_UNIT_SERIES
 GROUP_UNITS = (1, 2, 4, 8)
 
 
@@ -20,6 +27,8 @@ def k_ratio(code, unit_weights=None):
     """K of a code: M6 over M5, in units. unit_weights holds the 15 array units' own sizes."""
     if not 0 <= code <= 15:
         raise ValueError(f"code {code} out of range")
+    if gen_core.ARRAY_SIDE != "m5":
+        raise ValueError(f"the K array is on {gen_core.ARRAY_SIDE}, and k_ratio knows only M5's side")
     weights = np.ones(15) if unit_weights is None else np.asarray(unit_weights, float)
     if weights.shape != (15,):
         raise ValueError("the array has 15 units")
@@ -28,7 +37,7 @@ def k_ratio(code, unit_weights=None):
         if not (code >> bit) & 1:
             on += weights[first:first + units].sum()
         first += units
-    return M6_UNITS / (M5_BASE_UNITS + on)
+    return M6_UNITS / (M5_BASE_UNITS + ARRAY_UNIT_WEIGHT * on)
 
 
 def critical_temperature_c(k, vth0, eta, kappa, multiplier):
@@ -224,7 +233,10 @@ def settle(curves, period, temps, start_vb, periods=2, step_us=0.05, trace=None)
     per_period = int(round(period.period / step))
     reset = range(int(round(period.reset_start / step)), int(round(period.reset_end / step)))
 
+    # C is held at its end values outside the ramp's range (below 0.1 V only the collapsed loop)
     def slope(volts, pumped):
+        if np.any(volts > grid[-1]):
+            raise ValueError(f"VB reached {float(np.max(volts)):.3f} V, above the curves' {grid[-1]:.3f} V")
         place = np.clip((volts - grid[0]) / (grid[1] - grid[0]), 0, len(grid) - 1.000001)
         index = place.astype(int)
         share = place - index

@@ -105,6 +105,13 @@ class Settle(unittest.TestCase):
         end = cts_model.settle(curves, self.period(current=100e-9), [50.0], 0.1, periods=1)
         self.assertAlmostEqual(end[0], 0.1 + 0.2, delta=0.002)
 
+    def test_lift_past_the_curves_fails(self):
+        # 100 nA for 2 us into 1 pF from 0.7 V passes the grid's 0.8 V
+        flat = np.zeros_like(VB)
+        curves = curves_from([flat, flat], [0.0, 100.0])
+        with self.assertRaises(ValueError):
+            cts_model.settle(curves, self.period(current=100e-9), [50.0], 0.7, periods=1)
+
     def test_temperatures_apart(self):
         net_cold = -1e-8 * (VB - 0.5)
         net_hot = -1e-8 * (VB - 0.2)

@@ -8,9 +8,6 @@
 // Prints "result CHIP RUN CODE" after each search, then chips_run and tb_failures.
 module cts_trim_chips_tb;
 
-  localparam int T_CLK     = 100_000;  // 10 kHz
-  localparam int T_READ    = 3_000;    // HOTR valid after the edge
-  localparam int T_MON     = 1_000;    // checks, after the edge's updates
   localparam int MAX_CHIPS = 4096;
 
   logic       clk = 1'b0;
@@ -23,6 +20,8 @@ module cts_trim_chips_tb;
   logic [3:0] code;
 
   cts_trim dut (.*);
+
+  `include "cts_trim_timing.svh"
 
   always #(T_CLK / 2) clk = ~clk;
 
@@ -92,15 +91,6 @@ module cts_trim_chips_tb;
     end
   end
 
-  task automatic edges(input int n);
-    repeat (n) @(posedge clk);
-    #T_MON;
-  endtask
-
-  task automatic half_period;          // from T_MON after an edge to mid-period
-    #(T_CLK / 2 - T_MON);
-  endtask
-
   // rst_n low for two edges, checked as soon as it falls; start: trim_start through it
   task automatic reset(input bit start);
     half_period();
@@ -110,7 +100,7 @@ module cts_trim_chips_tb;
       fail("values just after rst_n fell");
     trim_start = start;
     code_load  = 1'b0;
-    edges(2);
+    wait_edges(2);
     half_period();
     rst_n = 1'b1;
     #T_MON;
@@ -125,29 +115,29 @@ module cts_trim_chips_tb;
       trim_start = 1'b1;
     end
     n = 0;
-    while (!busy && n < 5) begin edges(1); n++; end
+    while (!busy && n < 5) begin wait_edges(1); n++; end
     if (!busy) fail("search did not start");
     if (!hold) begin
       half_period();
       trim_start = 1'b0;
     end
     if (load) begin
-      edges(1);
+      wait_edges(1);
       half_period();
       code_in = load_code; code_load = 1'b1;
-      edges(5);
+      wait_edges(5);
       half_period();
       code_load = 1'b0; code_in = ~load_code;
     end
     n = 0;
-    while (busy && n < 20) begin edges(1); n++; end
+    while (busy && n < 20) begin wait_edges(1); n++; end
     if (busy) fail("search did not end");
     $display("result %0d %0d %0d", chip, run, code);
-    edges(4);
+    wait_edges(4);
     if (trim_start) begin
       half_period();
       trim_start = 1'b0;
-      edges(4);
+      wait_edges(4);
     end
   endtask
 
@@ -163,13 +153,13 @@ module cts_trim_chips_tb;
     // power-up at 75 C, before code_load
     hot_at = hot75;
     reset(1'b0);
-    edges(4);
+    wait_edges(4);
     if (code !== 4'd15 || busy || done) fail("75 C power-up: not code 15, idle");
     if (!hot75[15] && hot) fail("75 C power-up: HOT high, code 15 cool");
 
     // 85 C soak; the floor holds trim_start until done; code_load ignored
     hot_at = hot85;
-    edges(2);
+    wait_edges(2);
     search(1, 1'b1, 1'b1, busy_code);
     found = code;
     if (!done) fail("done low after trim_start release");
@@ -177,10 +167,10 @@ module cts_trim_chips_tb;
     // code_load when idle: loaded, done kept
     half_period();
     code_in = idle_code; code_load = 1'b1;
-    edges(2);
+    wait_edges(2);
     half_period();
     code_load = 1'b0; code_in = ~idle_code;
-    edges(2);
+    wait_edges(2);
     if (code !== idle_code) fail($sformatf("code_load %0d gave %0d", idle_code, code));
     if (!done) fail("code_load cleared done");
 
@@ -203,7 +193,7 @@ module cts_trim_chips_tb;
     $readmemh(path, words, 0, 4 * count - 1);
     for (int w = 0; w < 4 * count; w++)
       if ((^words[w]) === 1'bx) $fatal(1, "%s: word %0d unread", path, w);
-    edges(1);
+    wait_edges(1);
     for (int c = 0; c < count; c++) run_chip(c);
     $display("chips_run = %0d", count);
     $display("tb_failures = %0d", failures);

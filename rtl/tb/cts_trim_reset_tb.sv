@@ -5,9 +5,6 @@
 // falls and at every CLK edge from then on; prints edges and unknown_outputs.
 module cts_trim_reset_tb;
 
-  localparam int T_CLK  = 100_000;     // 10 kHz
-  localparam int T_READ = 3_000;       // HOTR valid after the edge
-  localparam int T_MON  = 1_000;       // checks, after the edge's updates
 
   // every input unknown until driven
   logic       clk, rst_n, trim_start, code_load, hot_raw;
@@ -16,6 +13,8 @@ module cts_trim_reset_tb;
   logic [3:0] code;
 
   cts_trim dut (.*);
+
+  `include "cts_trim_timing.svh"
 
   bit clock_on = 1'b0;
   always #(T_CLK / 2) if (clock_on) clk = ~clk;
@@ -54,15 +53,6 @@ module cts_trim_reset_tb;
     end
   end
 
-  task automatic wait_edges(input int n);
-    repeat (n) @(posedge clk);
-    #T_MON;
-  endtask
-
-  task automatic half_period;          // from T_MON after an edge to mid-period
-    #(T_CLK / 2 - T_MON);
-  endtask
-
   task automatic inputs_unknown;
     trim_start = 1'bx; code_load = 1'bx; code_in = 4'bxxxx; hot_raw = 1'bx;
     chip_on = 1'b0;
@@ -95,12 +85,8 @@ module cts_trim_reset_tb;
     wait_edges(4);
   endtask
 
-  initial begin
-    // power-up: clock, rst_n and every input unknown
-    #(2 * T_CLK);
-    rst_n = 1'b0;
-    watching = 1'b1;
-    #T_MON look("rst_n fell, clock unknown");
+  // a period under reset with the clock unknown, then the clock, release and work
+  task automatic restart;
     #T_CLK look("rst_n low, clock unknown");
     clk = 1'b0;
     clock_on = 1'b1;
@@ -108,6 +94,15 @@ module cts_trim_reset_tb;
     half_period();
     leave_reset();
     work();
+  endtask
+
+  initial begin
+    // power-up: clock, rst_n and every input unknown
+    #(2 * T_CLK);
+    rst_n = 1'b0;
+    watching = 1'b1;
+    #T_MON look("rst_n fell, clock unknown");
+    restart();
 
     // reset during a search, inputs unknown from before it and the clock unknown for a while
     half_period();
@@ -120,13 +115,7 @@ module cts_trim_reset_tb;
     wait_edges(2);
     clock_on = 1'b0;
     clk = 1'bx;
-    #T_CLK look("rst_n low, clock unknown");
-    clk = 1'b0;
-    clock_on = 1'b1;
-    wait_edges(3);
-    half_period();
-    leave_reset();
-    work();
+    restart();
 
     $display("edges = %0d", edges);
     $display("unknown_outputs = %0d", unknown_outputs);

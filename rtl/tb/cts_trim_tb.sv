@@ -5,9 +5,6 @@
 
 module cts_trim_tb;
 
-  localparam int T_CLK  = 100_000;  // 10 kHz
-  localparam int T_READ = 3_000;    // HOTR valid after the edge
-  localparam int T_MON  = 1_000;    // checks, after the edge's updates
 
   logic       clk = 1'b0;
   logic       rst_n;              // unknown until the supply is up
@@ -19,6 +16,8 @@ module cts_trim_tb;
   logic [3:0] code;
 
   cts_trim dut (.*);
+
+  `include "cts_trim_timing.svh"
 
   always #(T_CLK / 2) clk = ~clk;
 
@@ -80,11 +79,6 @@ module cts_trim_tb;
     end
   end
 
-  task automatic edges(input int n);
-    repeat (n) @(posedge clk);
-    #T_MON;
-  endtask
-
   // start at mid-period, run the search, check its length and result
   task automatic search(input logic [3:0] expect_code, input string name,
                         input bit drop = 1'b1);
@@ -92,22 +86,22 @@ module cts_trim_tb;
     #(T_CLK / 2 - T_MON);
     trim_start = 1'b1;
     n = 0;
-    while (!busy && n < 5) begin edges(1); n++; end
+    while (!busy && n < 5) begin wait_edges(1); n++; end
     if (!busy) begin fail({name, ": search did not start"}); return; end
     if (n > 3) fail({name, ": search started late"});
     n = 0;
-    while (busy && n < 20) begin edges(1); n++; end
+    while (busy && n < 20) begin wait_edges(1); n++; end
     if (n != 8) fail($sformatf("%s: search took %0d periods, not 8", name, n));
     if (!done) fail({name, ": done low after the search"});
     if (code !== expect_code)
       fail($sformatf("%s: code %0d, expected %0d", name, code, expect_code));
     // the floor reads the code with trim_start still high
-    edges(4);
+    wait_edges(4);
     if (hot) fail({name, ": HOT high after done, trim_start held"});
     if (drop) begin
       #(T_CLK / 2 - T_MON);
       trim_start = 1'b0;
-      edges(4);
+      wait_edges(4);
       if (!done || code !== expect_code) fail({name, ": result lost on release"});
     end
   endtask
@@ -122,12 +116,12 @@ module cts_trim_tb;
     #(T_MON);
     if (code !== 4'b1111 || busy !== 1'b0 || done !== 1'b0 || hot !== 1'b0)
       fail("values under reset before any edge");
-    edges(2);
+    wait_edges(2);
     if (code !== 4'b1111 || busy !== 1'b0 || done !== 1'b0 || hot !== 1'b0)
       fail("values under reset");
     #(T_CLK / 4) rst_n = 1'b1;
     checking = 1'b1;
-    edges(3);
+    wait_edges(3);
     if (code !== 4'b1111) fail("code after reset is not 15");
     if (busy || done || hot) fail("busy, done or HOT high after reset");
 
@@ -152,21 +146,21 @@ module cts_trim_tb;
     // ---- HOT follows hot_raw once trim_start is released ----
     set_linear(70.0, 2.5);
     search(4'd6, "hot floor", 1'b0);       // code 6 reads hot at 85 C
-    edges(3);
+    wait_edges(3);
     if (hot) fail("HOT high with trim_start still held");
     #(T_CLK / 2 - T_MON) trim_start = 1'b0;
-    edges(3);
+    wait_edges(3);
     if (!hot) fail("HOT low after release at 85 C, code 6");
     temp = 80.0;
-    edges(3);
+    wait_edges(3);
     if (hot) fail("HOT high at 80 C, code 6");
     temp = 86.0;
-    edges(3);
+    wait_edges(3);
     if (!hot) fail("HOT low at 86 C, code 6");
 
     // ---- HOT held through a search started while hot ----
     temp = 100.0;
-    edges(2);
+    wait_edges(2);
     if (!hot) fail("HOT low at 100 C before the search");
     search(rule(100.0), "search while hot");
 
@@ -174,13 +168,13 @@ module cts_trim_tb;
     begin
       int n;
       #(T_CLK / 2 - T_MON) trim_start = 1'b1;
-      edges(4);
+      wait_edges(4);
       if (!busy) fail("short pulse: search did not start");
       trim_start = 1'b0;
       n = 0;
-      while (busy && n < 20) begin edges(1); n++; end
+      while (busy && n < 20) begin wait_edges(1); n++; end
       if (busy || code !== rule(100.0)) fail("short pulse: search result");
-      edges(2);
+      wait_edges(2);
       if (!hot) fail("short pulse: HOT low at 100 C after the search");
     end
     temp = 85.0;
@@ -189,9 +183,9 @@ module cts_trim_tb;
     for (int c = 0; c < 16; c++) begin
       #(T_CLK / 2 - T_MON);
       code_in = 4'(c); code_load = 1'b1;
-      edges(2);
+      wait_edges(2);
       code_load = 1'b0; code_in = ~4'(c);
-      edges(2);
+      wait_edges(2);
       if (code !== 4'(c)) fail($sformatf("code_load %0d gave %0d", c, code));
       if (!done) fail("code_load cleared done");
     end
@@ -201,9 +195,9 @@ module cts_trim_tb;
     fork
       search(4'd6, "code_load while busy");
       begin
-        edges(5);
+        wait_edges(5);
         code_in = 4'b1001; code_load = 1'b1;
-        edges(4);
+        wait_edges(4);
         if (code === 4'b1001) fail("code_load taken while busy");
         code_load = 1'b0;
       end
@@ -211,31 +205,31 @@ module cts_trim_tb;
 
     // ---- reset in the middle of a search ----
     #(T_CLK / 2 - T_MON) trim_start = 1'b1;
-    edges(6);
+    wait_edges(6);
     if (!busy) fail("second search did not start");
     #(T_CLK / 4) rst_n = 1'b0;
     checking = 1'b0;
     #(T_MON);
     if (code !== 4'b1111 || busy || done || hot) fail("asynchronous reset");
     trim_start = 1'b0;
-    edges(2);
+    wait_edges(2);
     #(T_CLK / 4) rst_n = 1'b1;
     checking = 1'b1;
-    edges(4);
+    wait_edges(4);
     if (code !== 4'b1111 || busy || done) fail("state after second reset");
 
     // ---- power-up on a hot die: HOT waits for a valid HOTR ----
     #(T_CLK / 4) rst_n = 1'b0;
     checking = 1'b0;
     temp = 120.0;                      // every code reads hot
-    edges(2);
+    wait_edges(2);
     #(T_CLK / 4) rst_n = 1'b1;
     checking = 1'b1;
-    edges(1);
+    wait_edges(1);
     if (hot) fail("hot die: HOT high at the first edge after reset");
-    edges(1);
+    wait_edges(1);
     if (hot) fail("hot die: HOT high at the second edge after reset");
-    edges(1);
+    wait_edges(1);
     if (!hot) fail("hot die: HOT low at the third edge after reset");
     temp = 85.0;
 

@@ -29,7 +29,7 @@ Each period starts at the rising CLK edge. Figures from the phases bench of the 
 
 | Phase | Starts | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sample (SMP): VCMP onto the hold capacitor; HOT changes only here | CLK rising edge | 2.33 us | 2.68 us | 1.93 us |
+| Sample (SMP): VCMP onto the hold capacitor; HOT changes only here | CLK rising edge | 2.32 us | 2.68 us | 1.93 us |
 | Reset (RST): current-limited lift of VB and VN | end of SMP, 16 ns later | 2.43 us | 2.80 us | 2.02 us |
 | Settle: the loop returns to point A below the trip, or collapses above it | end of RST | about 95 us | about 95 us | about 96 us |
 

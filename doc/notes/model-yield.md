@@ -9,7 +9,7 @@ of 5%, which is assumed and not measured. The figure is the share of chips whose
 the 1 C grid, lies in 80 to 90 C. CI draws 200 chips a corner; the record below draws 1,000.
 
 Command: `make -j3 yield YIELD_OUT=/tmp/mdl/yield2` (1,000 chips, seed 1, at each corner), on
-2026-12-25, with the sources of this commit. doc/trim_yield.png is drawn from it by
+2026-12-25, with the model and bench of commit 2b9e655. doc/trim_yield.png is drawn from it by
 `scripts/plot_model.py yield`.
 
 | Corner | Model trip, trimmed code | Transistor trip | Trimmed trips (5th, 50th, 95th percentile) | In 80 to 90 C |

@@ -13,3 +13,5 @@
 **A third look.** A static deck at tt, 83 C, code 9, with the largest step at 500 ns stops every time at 2.89 us, which made a repeatable case (12 s a run). The stop falls at 2.84 to 3.07 us in every variant that stops, while the SMP detector's db is still above 1.17 V; db falls between 3.0 and 3.1 us. Variants that still stopped: VDDA through 1 mOhm, no junction areas on xmt2 and xma2, no wire loads, the reset injector at 1.5u in place of 15u, either keeper removed, vntol=1e-6, xmu=0.45, reltol=1e-3, gmin=1e-10, itl4=5000, bypass=0, and abstol of 1e-12 or 1e-13 at largest steps of 200 ns to 1 us (one of eight ran). With the sample block on its own ideal supply the stop stays and still names vdda, and with all four blocks on their own supplies it names vdd. Gear and trtol=1 ran. The stop follows the step history, not one part of the circuit, and we have not found its cause.
 
 The retries of benches/macro.py changed with this. Gear with maxord=1 had passed where the others stopped, but took 26 minutes for one trim search in the CI run of 60e7de3, and with it sample 4 passed signoff's 30-minute limit. The retries are now gear, then trap and gear again with the largest step cut to 70 ns, which changes the step history at the same cost as a first run.
+
+**A longer largest step.** The static trip decks of code 7 at 84 and 85 C (tt) were run with the transient's largest step at 100, 200 and 400 ns (scratch decks, 2026-12-25). Four of the six stopped on "Timestep too small", at 2.8 us or 203 us, and the step did not decide which: 84 C stopped at 100 ns and ran at 200 ns, 85 C the other way round. The benches keep 100 ns and their retries.

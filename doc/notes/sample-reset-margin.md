@@ -1,0 +1,7 @@
+# Reset charge short of twice the lift at ff_hot and 1.08 V
+
+**Failure.** The new row reset_margin reads the reset's charge at 1.08 V against the charge that lifts VB, with VN on it, from the collapsed loop to point A one degree below the trimmed code's DC fold. With the injector at 15 units it read 2.26 at tt, 2.33 at ss_cold and 1.99 at ff_hot (lift bench, charges read at 85 C), under the 2 that the reset budget asks.
+
+**Cause.** The injector was sized at ss, 1.08 V and 76 C, for code 3 of an earlier core (0.48 pC lifted VN from 0 V to point A). At ff_hot the trimmed code is 15, its point A sits highest, and the lift takes 0.48 pC with VB counted too, while the pulse is shortest there (2.0 us against 2.8 us at ss_cold). Read at the lift's own temperature (60 C at ff_hot) the reset carries 4% less than at 85 C.
+
+**Fix.** The injector went to 17 units: 2.43, 2.48 and 2.07 with both charges read at the lift's temperature (CI run of 2fffed4). The planted fault reset_injector_half (8.5 units) reads 1.09.
