@@ -20,7 +20,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 2fffed4 (2026-12-25, 29.8 minutes on 8 cores; build/signoff/cts/spec/values.csv). It ended SIGNOFF OPEN on both configurations, with all four planted faults caught. Every macro figure is on the schematic. The model rows come from the real-number model, fitted in the same run from block simulations of the schematic. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 15,692 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. Pending rows stand in signoff/pending with their reason.
+The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 2fffed4 (2026-12-25, 29.8 minutes on 8 cores; build/signoff/cts/spec/values.csv). It ended SIGNOFF OPEN on both configurations, with all four planted faults caught. The same CI run on commit 0068823, after the review's mends, took 29.4 minutes and gave the same figures. Every macro figure is on the schematic. The model rows come from the real-number model, fitted in the same run from block simulations of the schematic. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 15,692 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. Pending rows stand in signoff/pending with their reason.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
