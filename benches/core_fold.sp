@@ -6,7 +6,11 @@ Core fold at code 15: DC solutions of the core alone, from a kick into VB
 * The fold is bisected on [-40, 150] C to 190/2^11 C; a code that has collapsed at -40 C or
 * still holds at 150 C leaves fold_c unprinted.
 vsup vdda 0 {vdd}
-xdut vdda 0 vb vn vp code0 code1 code2 code3 cts_core
+xdut vdda 0 pbias vb vn vp code0 code1 code2 code3 cts_core
+
+* PBIAS at one bias unit, a test fixture for the follower's tail
+ipbias pbias 0 dc 30n
+xpbias pbias pbias vdda vdda sg13_lv_pmos w=1u l=4u
 
 * code 15 through 1k, as from a logic output
 rc0 code0 vcode 1k

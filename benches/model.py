@@ -59,7 +59,7 @@ csupd vdd 0 1n
 HELD = "* loop and its neighbours\n" + SUPPLIES + """vclk clks 0 CLOCK
 xbclk clk clks vdd 0 sg13g2_buf_1
 xdut.xbias vdda 0 xdut.pbias cts_bias
-xdut.xcore vdda 0 xdut.vb xdut.vn xdut.vp code0 code1 code2 code3 cts_core
+xdut.xcore vdda 0 xdut.pbias xdut.vb xdut.vn xdut.vp code0 code1 code2 code3 cts_core
 xdut.xsample vdda 0 clk xdut.pbias xdut.vb xdut.vcmp xdut.vhold cts_sample
 OUTPUT"""
 
@@ -92,15 +92,15 @@ def read_columns(path, count):
 
 
 def stack_top(bench):
-    """The M3 device whose drain is VB: its current is I1 of the reference's Fig. 2."""
+    """The M3 devices whose drain is VB: their current is I1 of the reference's Fig. 2."""
     text = Path(bench.netlist).read_text()
     body = re.search(r"(?ims)^\.subckt\s+cts_core\b(.*?)^\.ends", text)
     if not body:
         raise SimulationError("no cts_core subcircuit in the netlist")
     names = re.findall(r"(?im)^(xm3\w*)\s+vb\s", body[1])
-    if len(names) != 1:
-        raise SimulationError(f"cts_core has {len(names)} M3 devices on VB, not one")
-    return names[0].lower()
+    if not names:
+        raise SimulationError("cts_core has no M3 device on VB")
+    return [name.lower() for name in names]
 
 
 def code_params(code):
@@ -111,11 +111,11 @@ def transfer_curves(bench, code, temps, tag, vdd=None):
     """I1, I2 and VP against forced VB at each temperature, one deck."""
     vdd = bench.vdd if vdd is None else vdd
     top = vdd - VB_MARGIN
-    probe = f"@n.xdut.xcore.{stack_top(bench)}.nsg13_lv_nmos[ids]"
-    control = f"save i(vforce) v(xdut.vp) {probe}\n"
+    probes = [f"@n.xdut.xcore.{name}.nsg13_lv_nmos[ids]" for name in stack_top(bench)]
+    control = f"save i(vforce) v(xdut.vp) {' '.join(probes)}\n"
     for index, temp in enumerate(temps):
-        control += (f"option temp={temp}\ndc vforce 0 {top:.3f} {VB_STEP}\n"
-                    f"wrdata curve{tag}_{index}.txt i(vforce) {probe} v(xdut.vp)\ndestroy all\n")
+        control += (f"option temp={temp}\ndc vforce 0 {top:.3f} {VB_STEP}\nlet stack_i1 = {' + '.join(probes)}\n"
+                    f"wrdata curve{tag}_{index}.txt i(vforce) stack_i1 v(xdut.vp)\ndestroy all\n")
     control += f"let sweeps = {len(temps)}\nprint sweeps"
     bench.simulate(f"curves{tag}", {"include": [held(bench, output=True), "code"], "initial": "vforce xdut.vb 0 dc 0",
                                     **code_params(code)}, control, ["sweeps"], vdd=vdd)

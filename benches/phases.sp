@@ -11,7 +11,7 @@ clog vdd 0 100p
 vsm vdda vdda_s 0
 
 xbias vdda 0 pbias cts_bias
-xcore vdda 0 vb vn vp c0 c1 c2 c3 cts_core
+xcore vdda 0 pbias vb vn vp c0 c1 c2 c3 cts_core
 rc0 c0 0 1k
 rc1 c1 0 1k
 rc2 c2 0 1k

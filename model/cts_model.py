@@ -27,8 +27,6 @@ def k_ratio(code, unit_weights=None):
     """K of a code: M6 over M5, in units. unit_weights holds the 15 array units' own sizes."""
     if not 0 <= code <= 15:
         raise ValueError(f"code {code} out of range")
-    if gen_core.ARRAY_SIDE != "m5":
-        raise ValueError(f"the K array is on {gen_core.ARRAY_SIDE}, and k_ratio knows only M5's side")
     weights = np.ones(15) if unit_weights is None else np.asarray(unit_weights, float)
     if weights.shape != (15,):
         raise ValueError("the array has 15 units")

@@ -29,7 +29,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ng
 WORK = ROOT / "build" / "core_scan"
 TEMPS = list(range(-40, 151, 4))
 GROUPS = {"mirror": r"^xm[12]_", "m3": r"^xm3", "m4": r"^xm4", "m5": r"^xm5", "m6": r"^xm6", "m7": r"^xm7",
-          "switch_on": r"^xon", "switch_short": r"^xshort", "inverter": r"^xin[pn]"}
+          "switch_ground": r"^xtg", "switch_vn": r"^xtv", "follower": r"^xf", "inverter": r"^xin[pn]"}
 SPICEINIT = "".join(f"osdi {MODELS}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs")) + \
     "set num_threads=1\nset ng_nomodcheck\nset height=100000\n"
 
@@ -91,6 +91,12 @@ def core(folder, sizes, process):
     return f".include {WORK / 'group_models' / f'corner_{corner}.inc'}\n", count
 
 
+def m3_probes(folder):
+    """The drain currents of the M3 strings whose drain is VB: together, I1."""
+    names = re.findall(r"(?im)^(xm3\w*)\s+vb\s", (folder / "core.spice").read_text())
+    return [f"@n.x1.{name.lower()}.nsg13_lv_nmos[ids]" for name in names]
+
+
 def header(corner, folder, sizes, code, vb_source, seed=None):
     bits = [(code >> bit) & 1 for bit in range(4)]
     legs = int(next((size.split("=")[1] for size in sizes if size.startswith("MIRROR_LEGS=")), "3"))
@@ -99,8 +105,9 @@ def header(corner, folder, sizes, code, vb_source, seed=None):
             ("" if seed is None else f".option seed={seed}\n") +
             ".option method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12 itl1=500\n.include core.spice\nvdda vdda 0 1.2\n" +
             "".join(f"vc{bit} c{bit} 0 {1.2 * bits[bit]}\n" for bit in range(4)) +
-            f"x1 vdda 0 vb vn vp c0 c1 c2 c3 cts_core\n{vb_source}\n"
-            ".save all @n.x1.xm2_0a.nsg13_lv_pmos[ids] @n.x1.xm3a.nsg13_lv_nmos[ids]\n")
+            f"x1 vdda 0 pbias vb vn vp c0 c1 c2 c3 cts_core\n{vb_source}\n"
+            "ipbias pbias 0 dc 30n\nxpbias pbias pbias vdda vdda sg13_lv_pmos w=1u l=4u\n"
+            ".save all @n.x1.xm2_0a.nsg13_lv_pmos[ids] " + " ".join(m3_probes(folder)) + "\n")
     return text, legs, count
 
 
@@ -204,7 +211,7 @@ def transfer(job):
     deck += ".control\n"
     for temp in (40, 60, 80, 100):
         deck += (f"option temp={temp}\ndc vvb 0.02 0.8 0.01\n"
-                 f"let ratio = abs(@n.x1.xm2_0a.nsg13_lv_pmos[ids]) * {legs} / abs(@n.x1.xm3a.nsg13_lv_nmos[ids])\n"
+                 f"let ratio = abs(@n.x1.xm2_0a.nsg13_lv_pmos[ids]) * {legs} / abs({' + '.join(m3_probes(folder))})\n"
                  "print ratio\ndestroy all\n")
     out = simulate(folder, deck + ".endc\n.end\n")
     blocks = re.split(r"(?m)^Index\s+v-sweep\s+ratio", out)[1:]
