@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of cts_core, placed from the devices of cells/cts_core.spice."""
 
+import argparse
 import math
 import os
 import re
@@ -15,7 +16,7 @@ KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.t
 sys.path[:0] = [str(KLAYOUT_TECH / "python"), str(KLAYOUT_TECH / "python/pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-PORTS = ["VDDA", "VSS", "VB", "VN", "VP", "CODE0", "CODE1", "CODE2", "CODE3"]
+PORTS = ["VDDA", "VSS", "PBIAS", "VB", "VN", "VP", "CODE0", "CODE1", "CODE2", "CODE3"]
 
 # GDS layers
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
@@ -34,12 +35,13 @@ STUB_END = 0.1           # track past its last via
 CONT_SIZE, POLY_OVER_CONT = 0.16, 0.07
 
 # array
-COLUMN_GAP = 1.5         # between strings, holding a substrate tie strip
+STRING_GAP = 1.0         # between strings of a row
+SIDE_GAP = 1.0           # rows to the side dummies, dummies to the tie ring
 LU_REACH = 18.0          # N+ to the nearest tie, 2 um inside LU.b
 TIE_WIDTH = 0.36
 ROW_SPACE = 0.36         # poly bar to the next row's poly
-DRAIN_TRACKS = 0.6       # first track from a string's drain end
-SOURCE_TRACKS = 0.6
+END_TRACK = 0.6          # least space from an end strip to its track
+INNER_TRACK = 0.5        # from a track to the next strip
 
 # periphery
 DEVICE_GAP = 0.8
@@ -124,8 +126,9 @@ def chains(devices, ports):
 def group_of(chain):
     name = chain["name"]
     for pattern, group in [(r"m5base", "base"), (r"m5b(\d+)_", r"b\1"), (r"m6_", "m6"), (r"m7_", "m7"),
-                           (r"m[12]_", "mirror"), (r"m3", "m3"), (r"m4", "m4"), (r"on|short", "switch"),
-                           (r"in[pn]", "inverter")]:
+                           (r"m[12]_", "mirror"), (r"m3", "m3"), (r"m4", "m4"), (r"t[gv]\d", "switch"),
+                           (r"in[pn]", "inverter"), (r"ftail", "tail"), (r"f(in|out)$", "pair"),
+                           (r"f(diode|mirror)$", "load")]:
         match = re.match(pattern, name)
         if match:
             return match.expand(group)
@@ -214,224 +217,253 @@ def gate_pad_height(device):
                     middle + M1_PAD[1] / 2 + 0.18 + M1_PAD[1] / 2 + 0.01))
 
 
-# K array: strings of M5 and M6 units, common centroid about the array's centre
+# K array: rows of unit strings, each group point-symmetric about the array's centre
 
-def tie_rows(rows, band):
-    """Rows left to substrate ties, mirrored about the middle, so that no band of units is wider than band."""
-    if not band:
-        return set()
-    count = rows // (band + 1)
-    picks = {round((index + 1) * (rows + 1) / (count + 1)) - 1 for index in range(count)}
-    return picks | {rows - 1 - row for row in picks}
-
-
-def plan_array(strings_m5, runs_m6, fingers, columns, band):
-    """Rows, tie rows and the slot (column, row) of each unit."""
-    units_m5 = sum(len(units) for units in strings_m5.values())
-    rows = max(fingers, math.ceil((len(runs_m6) * fingers + units_m5) / columns))
-    while rows < 400:
-        ties = tie_rows(rows, band)
-        plan = _plan(strings_m5, runs_m6, fingers, columns, rows, ties)
-        if plan:
-            return rows, ties, plan
-        rows += 1
-    sys.exit("cts_core.py: the K array does not fit")
+def array_items(array_chains, length):
+    """Pairs of strings of one group, placed point-mirrored, and the odd string of each group."""
+    groups = defaultdict(list)
+    for chain in array_chains:
+        groups[chain["group"]].append(chain)
+    singles, pairs = [], []
+    for group in sorted(groups):
+        members = groups[group]
+        if len(members) % 2:
+            singles.append(members.pop(len(members) // 2))
+        count = len(members) // 2
+        # groups interleaved in proportion along the fill, which runs from the middle out
+        pairs += [((index + 0.5) / count, group, members[2 * index], members[2 * index + 1]) for index in range(count)]
+    pairs.sort(key=lambda pair: (-length(pair[2]), pair[0], pair[1]))
+    singles.sort(key=lambda chain: (-length(chain), chain["group"]))
+    return [pair[2:] for pair in pairs], singles
 
 
-def _plan(strings_m5, runs_m6, fingers, columns, rows, ties):
-    free = {(c, r) for c in range(columns) for r in range(rows) if r not in ties}
-    mirror = lambda c, r: (columns - 1 - c, rows - 1 - r)
-    plan = {}
+def pack(pairs, singles, length, width, rows):
+    """Places (row, left, chain, turned), row 0 at the top; None if they do not fit."""
+    taken = [[] for _ in range(rows)]
+    placed = []
 
-    def take(slots, unit):
-        for slot in slots:
-            free.discard(slot)
-            plan[slot] = unit
+    def fits(row, left, size):
+        return (left > -1e-6 and left + size < width + 1e-6 and
+                all(left + size + STRING_GAP < a + 1e-6 or left > b + STRING_GAP - 1e-6 for a, b in taken[row]))
 
-    runs = list(runs_m6)
-    centre = columns // 2
-    if len(runs) % 2:
-        start = (rows - fingers) // 2
-        slots = [(centre, start + index) for index in range(fingers)]
-        if columns % 2 == 0 or not all(slot in free for slot in slots):
+    def put(row, left, size, chain, turned):
+        taken[row].append((left, left + size))
+        placed.append((row, left, chain, turned))
+
+    middle = rows // 2
+    order = [middle] + [row for step in range(1, rows) for row in (middle - step, middle + step) if 0 <= row < rows]
+    # odd strings centred on the middle row and the rows either side of it
+    if len(singles) > len(order):
+        return None
+    for chain, row in zip(singles, order):
+        left = (width - length(chain)) / 2
+        if not fits(row, left, length(chain)):
             return None
-        take(slots, runs.pop(len(runs) // 2))
-    candidates = list(range(columns // 2)) + ([centre] if columns % 2 else [])
-    turn = 0
-    for pair in range(len(runs) // 2):
-        placed = False
-        for attempt in range(len(candidates)):
-            column = candidates[(turn + attempt) % len(candidates)]
-            for start in range(rows - fingers + 1):
-                slots = [(column, start + index) for index in range(fingers)]
-                others = [mirror(*slot) for slot in slots]
-                if all(slot in free for slot in slots + others) and not set(slots) & set(others):
-                    take(slots, runs[2 * pair])
-                    take(others, runs[2 * pair + 1])
-                    placed = True
+        put(row, left, length(chain), chain, False)
+    upper = [row for row in order if row <= rows - 1 - row]
+    for first, second in pairs:
+        size = length(first)
+        done = False
+        for row in upper:
+            partner = rows - 1 - row
+            blocked = taken[row] + [(width - b, width - a) for a, b in taken[partner]]
+            for left in sorted({0.0} | {b + STRING_GAP for _, b in blocked}):
+                if row == partner and left + size + STRING_GAP > width - left - size + 1e-6:
+                    continue
+                if fits(row, left, size) and fits(partner, width - left - size, size):
+                    put(row, left, size, first, False)
+                    put(partner, width - left - size, size, second, True)
+                    done = True
                     break
-            if placed:
-                turn += attempt + 1
+            if done:
                 break
-        if not placed:
+        if not done:
             return None
-
-    # M5 groups, smallest first, on mirrored pairs nearest the centre
-    middle = ((columns - 1) / 2, (rows - 1) / 2)
-    distance = lambda slot: (abs(slot[0] - middle[0]) * 20) ** 2 + (slot[1] - middle[1]) ** 2
-    for group in sorted(strings_m5, key=lambda name: (len(strings_m5[name]), name)):
-        units = list(strings_m5[group])
-        while units:
-            pool = sorted(free, key=lambda slot: (distance(slot), slot))
-            if not pool:
-                return None
-            if len(units) == 1:
-                own = [slot for slot in pool if mirror(*slot) == slot]
-                take([own[0] if own else pool[0]], units.pop())
-                continue
-            pair = next(((slot, mirror(*slot)) for slot in pool if mirror(*slot) in free and mirror(*slot) != slot), None)
-            if pair is None:
-                return None
-            take(pair, units.pop())
-            take(pair[1:], units.pop())
-    return plan
+    return placed
 
 
-def row_tie(drawing, width):
-    return drawing.layout.create_cell("ptap1", "SG13_dev", {"w": um(width), "l": um(TIE_WIDTH)})
+def bands_of(rows, most):
+    """Rows of each band between tie rows, the same read from either end, each at most most."""
+    for count in range(1, rows + 1):
+        if rows % 2 and not count % 2:
+            continue
+        sizes = [rows // count] * count
+        extra = rows - sum(sizes)
+        for index in range(extra // 2):
+            sizes[index] += 1
+            sizes[count - 1 - index] += 1
+        if extra % 2:
+            sizes[count // 2] += 1
+        if max(sizes) <= most:
+            return sizes
+    sys.exit("cts_core.py: the array's rows cannot be banded between substrate ties")
 
 
-def draw_array(drawing, array_chains, y0, row_width):
-    """The K array with its dummy ring above y0; returns the M2 stubs to the channel: (x, top y, net)."""
-    sample = array_chains[0]
-    unit = drawing.device(sample["model"], sample["w"], sample["l"], sample["series"])
-    for chain in array_chains:
-        if (chain["w"], chain["l"], chain["series"], chain["model"]) != (sample["w"], sample["l"], sample["series"], sample["model"]):
-            sys.exit(f"cts_core.py: {chain['name']} differs from the K unit, so the array cannot hold it")
-    strings_m5 = defaultdict(list)
-    runs_m6 = []
-    fingers = 1
-    for chain in array_chains:
-        if chain["group"] == "m6":
-            runs_m6.append(chain)
-            fingers = chain["fingers"]
-        else:
-            for _ in range(chain["fingers"]):
-                strings_m5[chain["group"]].append(chain)
-    if any(chain["fingers"] != fingers for chain in runs_m6):
-        sys.exit("cts_core.py: M6 devices differ in finger count")
-
-    # the ring's side columns hold one gate of the unit, which is all that faces the array
-    end = drawing.device(sample["model"], sample["w"], sample["l"], 1)
-    strips = unit["strips"]
-    string_width = unit["active"].width()
-    end_width = end["active"].width()
-    pad_y = gate_pad_height(unit)
-    row_pitch = snap(pad_y + CONT_SIZE / 2 + POLY_OVER_CONT + 0.03 + ROW_SPACE - unit["poly_bottom"])
-    column_pitch = snap(string_width + COLUMN_GAP)
-    array_width = lambda columns: columns * column_pitch + 2 * (end_width + COLUMN_GAP) + COLUMN_GAP
-
-    # the column count that gives the core the least area over the periphery row
+def plan_array(array_chains, length, pitch, ring, row_width):
+    """Row width, row count and places that give the core the least area over the periphery row."""
+    pairs, singles = array_items(array_chains, length)
+    longest = max(length(chain) for chain in array_chains)
+    step = min(length(chain) for chain in array_chains) + STRING_GAP
+    total = sum(length(chain) + STRING_GAP for chain in array_chains)
+    most = int(2 * LU_REACH / pitch) - 2
     best = None
-    # a string longer than twice the LU.b reach gets tie rows across the array, and ties above and below
-    band = int(2 * LU_REACH / row_pitch) - 1 if string_width / 2 + COLUMN_GAP / 2 > LU_REACH else 0
-    edge = 1 if band else 0
-    for columns in (1, 3, 5, 7, 9):
-        rows, ties, plan = plan_array(strings_m5, runs_m6, fingers, columns, band)
-        area = max(array_width(columns), row_width) * ((rows + 2 + 2 * edge) * row_pitch + 30.0)
-        if best is None or area < best[0]:
-            best = (area, columns, rows, ties, plan)
-    _, columns, rows, ties, plan = best
-    if edge:
-        ties = ties | {-2, rows + 1}
+    width = longest
+    while width <= max(row_width, 2 * longest) + step:
+        rows = max(1, math.floor(total / (width + STRING_GAP)))
+        while rows < 400:
+            if not (singles and rows % 2 == 0):
+                placed = pack(pairs, singles, length, width, rows)
+                if placed:
+                    break
+            rows += 1
+        else:
+            sys.exit("cts_core.py: the K array does not fit")
+        bands = bands_of(rows, most)
+        height = (rows + len(bands) + 3) * pitch
+        area = max(width + 2 * ring, row_width) * (height + 30.0)
+        if best is None or area < best[0] - 1e-6:
+            best = (area, snap(width), rows, bands, placed)
+        width += step
+    return best[1:]
 
-    middle = (strips[0][1] + strips[0][2]) / 2
-    tracks = {}          # (column, net) -> x
-    tops = {}            # x -> (top y, net)
-    ring = lambda column: column in (-1, columns)
-    left_of = lambda column: snap(end_width + COLUMN_GAP + column * column_pitch) if column >= 0 else 0.0
-    right_end = left_of(columns) + end_width
 
-    def track(column, net, side):
-        if (column, net) not in tracks:
-            x0 = left_of(column)
-            own = end if ring(column) else unit
-            middle_x = x0 + own["active"].width() / 2
-            taken = [x for (c, _), x in tracks.items() if c == column]
-            if side == "drain":
-                x = x0 + own["strips"][0][0] + DRAIN_TRACKS + PITCH * sum(1 for t in taken if t < middle_x)
-                ok = x < x0 + own["strips"][1][0] - 0.5
+def draw_array(drawing, array_chains, row_width):
+    """The K array, its dummy ring and tie ring above y = 0; returns the M2 stubs to the channel (x, top y, net)."""
+    sample = array_chains[0]
+    for chain in array_chains:
+        if (chain["model"], chain["w"], chain["l"], chain["fingers"]) != (sample["model"], sample["w"], sample["l"], 1):
+            sys.exit(f"cts_core.py: {chain['name']} differs from the K unit, so the array cannot hold it")
+    units = {series: drawing.device(sample["model"], sample["w"], sample["l"], series)
+             for series in sorted({chain["series"] for chain in array_chains})}
+    length = lambda chain: units[chain["series"]]["active"].width()
+    one = drawing.device(sample["model"], sample["w"], sample["l"], 1)
+    strip_middle = (one["strips"][0][1] + one["strips"][0][2]) / 2
+    pad_y = gate_pad_height(one)
+    pitch = snap(pad_y + CONT_SIZE / 2 + POLY_OVER_CONT + 0.03 + ROW_SPACE - one["poly_bottom"])
+    side_width = one["active"].width()
+    ring = 2 * SIDE_GAP + side_width + TIE_WIDTH
+    width, rows, bands, placed = plan_array(array_chains, length, pitch, ring, row_width)
+
+    # lines from the top: tie, dummy, bands of rows between ties, dummy, tie
+    lines = ["tie", "dummy"]
+    row_line = {}
+    for band, size in enumerate(bands):
+        if band:
+            lines.append("tie")
+        for _ in range(size):
+            row_line[len(row_line)] = len(lines)
+            lines.append("row")
+    lines += ["dummy", "tie"]
+    active_y = lambda line: snap((len(lines) - 1 - line) * pitch - one["poly_bottom"])
+    left_dummy = snap(-SIDE_GAP - side_width)
+    right_dummy = snap(width + SIDE_GAP)
+    left_tie = snap(left_dummy - SIDE_GAP - TIE_WIDTH)
+    right_tie = snap(right_dummy + side_width + SIDE_GAP)
+    height = len(lines) * pitch
+
+    tracks = {}          # x -> net
+    tops = {}            # x -> highest via
+
+    def track(net, regions, near):
+        """A track of net inside one of regions, the nearest to near; a new one where none is."""
+        own = [x for x, other in tracks.items() if other == net and any(low - 1e-6 <= x <= high + 1e-6 for low, high in regions)]
+        if own:
+            return min(own, key=lambda x: abs(x - near))
+        free = [snap(low + GRID * step) for low, high in regions for step in range(int((high - low) / GRID) + 1)]
+        free = [x for x in free if all(abs(x - other) > PITCH - 1e-6 for other in tracks)]
+        if not free:
+            sys.exit(f"cts_core.py: no room for a track of {net} in the K array")
+        x = min(free, key=lambda x: abs(x - near))
+        tracks[x] = net
+        return x
+
+    def land(x, y):
+        drawing.via(1, x, y, upper=False)
+        tops[x] = max(tops.get(x, -1e9), y)
+
+    # units, top row first, so that each new track runs down through every row below
+    for row, left, chain, turned in sorted(placed, key=lambda place: (place[0], place[1])):
+        unit = units[chain["series"]]
+        x0, y = snap(left), active_y(row_line[row])
+        drawing.place(unit, x0, y)
+        strips = [x0 + strip[0] for strip in unit["strips"]]
+        gaps = list(zip(strips, strips[1:]))
+        ends = [(0, chain["nets"][0]), (len(strips) - 1, chain["nets"][-1])]
+        if turned:
+            ends = [(len(strips) - 1 - index, net) for index, net in ends]
+        for index, net in ends:
+            if index == 0:
+                low, high = strips[0] + END_TRACK, strips[1] - INNER_TRACK
+                if len(gaps) == 1:
+                    high = (strips[0] + strips[1]) / 2 - PITCH / 2
             else:
-                x = x0 + own["strips"][-1][0] - SOURCE_TRACKS - PITCH * sum(1 for t in taken if t > middle_x)
-                ok = x > x0 + own["strips"][-2][0] + 0.5
-            if not ok:
-                sys.exit(f"cts_core.py: column {column} of the array has more nets than tracks")
-            tracks[(column, net)] = snap(x)
-        return tracks[(column, net)]
+                low, high = strips[-2] + INNER_TRACK, strips[-1] - END_TRACK
+                if len(gaps) == 1:
+                    low = (strips[0] + strips[1]) / 2 + PITCH / 2
+            x = track(net, [(low, high)], strips[index])
+            reach = M1_PAD[0] / 2 if x > strips[index] else -M1_PAD[0] / 2
+            drawing.box(METAL[1], strips[index], y + strip_middle - M1_PAD[1] / 2 + 0.01, x + reach,
+                        y + strip_middle + M1_PAD[1] / 2 - 0.01)
+            land(x, y + strip_middle)
+        x = track(chain["gate"], [(a + INNER_TRACK, b - INNER_TRACK) for a, b in gaps], (strips[0] + strips[-1]) / 2)
+        drawing.gate_bar(unit, x0, y, x, y + pad_y)
+        land(x, y + pad_y)
+        for index in range(1, len(strips) - 1):
+            drawing.strip_area(unit, x0, y, index)
 
-    def connect(x_strip, y, net, column, side):
-        x = track(column, net, side)
-        drawing.box(METAL[1], x_strip, y + middle - M1_PAD[1] / 2 + 0.01, x + (M1_PAD[0] / 2 if x > x_strip else -M1_PAD[0] / 2),
-                    y + middle + M1_PAD[1] / 2 - 0.01)
-        drawing.via(1, x, y + middle, upper=False)
-        reach(x, y + middle, net)
+    # dummy rows: one long gate, strips and gate joined on Metal1 to the tie row outside
+    row_dummy = drawing.device(sample["model"], sample["w"], snap(right_dummy + side_width - left_dummy - (side_width - sample["l"])), 1)
+    for line in (1, len(lines) - 2):
+        y = active_y(line)
+        drawing.place(row_dummy, left_dummy, y)
+        outside = active_y(line - 1 if line == 1 else line + 1) + strip_middle
+        pad_x = snap((left_dummy + right_dummy + side_width) / 2)
+        drawing.gate_bar(row_dummy, left_dummy, y, pad_x, y + pad_y)
+        for x in [left_dummy + strip[0] for strip in row_dummy["strips"]] + [pad_x]:
+            inner = y + pad_y if x == pad_x else y + strip_middle
+            drawing.box(METAL[1], x - 0.08, inner, x + 0.08, outside)
 
-    def reach(x, y, net):
-        top, _ = tops.get(x, (-1e9, net))
-        tops[x] = (max(top, y), net)
+    # side dummies, one tall gate a band on either side, joined to the tie columns
+    line = 2
+    for size in bands:
+        top_line, bottom_line = line, line + size - 1
+        line += size + 1
+        tall = snap(active_y(top_line) - active_y(bottom_line) + sample["w"])
+        dummy = drawing.device(sample["model"], tall, sample["l"], 1)
+        y = active_y(bottom_line)
+        pad = active_y(top_line) + pad_y
+        for x0, outer, tie_x in ((left_dummy, 0, left_tie), (right_dummy, -1, right_tie + TIE_WIDTH)):
+            drawing.place(dummy, x0, y)
+            gate_x = snap(x0 + sum(dummy["fingers"][0]) / 2)
+            drawing.gate_bar(dummy, x0, y, gate_x, pad)
+            strip_xs = [x0 + strip[0] for strip in dummy["strips"]]
+            for strip_x in strip_xs:
+                drawing.box(METAL[1], strip_x - 0.08, y, strip_x + 0.08, pad)
+            drawing.box(METAL[1], tie_x, pad - M1_PAD[1] / 2, strip_xs[-1 - outer] + (0.08 if outer == 0 else -0.08), pad + M1_PAD[1] / 2)
 
-    for column in range(-1, columns + 1):
-        for row in range(-1 - edge, rows + 1 + edge):
-            x = left_of(column)
-            y = y0 + (row + 1 + edge) * row_pitch - unit["poly_bottom"]
-            own = end if ring(column) else unit
-            if row in ties:
-                # tie row: a strip between the column ties, on the column's VSS track
-                width = snap(own["active"].width() + 0.2)
-                drawing.place({"cell": row_tie(drawing, width)}, x - 0.1, y + middle - TIE_WIDTH / 2)
-                gate_x = track(column, "VSS", "source")
-                drawing.via(1, gate_x, y + middle, upper=False)
-                reach(gate_x, y + middle, "VSS")
-                continue
-            drawing.place(own, x, y)
-            chain = plan.get((column, row))
-            if chain is None:
-                # dummy: every strip and the gate on VSS
-                drawing.box(METAL[1], x + own["strips"][0][0], y + middle - 0.15, x + own["strips"][-1][0], y + middle + 0.15)
-                connect(x + own["strips"][-1][0], y, "VSS", column, "source")
-                gate_x = track(column, "VSS", "source")
-                drawing.gate_bar(own, x, y, gate_x, y + pad_y)
-                drawing.via(1, gate_x, y + pad_y, upper=False)
-                reach(gate_x, y + pad_y, "VSS")
-                continue
-            nets = chain["nets"]
-            connect(x + strips[0][0], y, nets[0], column, "drain")
-            connect(x + strips[-1][0], y, nets[-1], column, "source")
-            gate_x = track(column, chain["gate"], "drain")
-            drawing.gate_bar(unit, x, y, gate_x, y + pad_y)
-            drawing.via(1, gate_x, y + pad_y, upper=False)
-            reach(gate_x, y + pad_y, chain["gate"])
-            # inner nodes of a fingered run joined down to the next row of the same device
-            if chain["fingers"] == 1 or plan.get((column, row - 1)) is not chain:
-                for index in range(1, len(strips) - 1):
-                    drawing.strip_area(unit, x, y, index)
-            if chain["fingers"] > 1 and plan.get((column, row - 1)) is chain:
-                for index in range(1, len(strips) - 1):
-                    drawing.box(METAL[1], x + strips[index][0] - 0.08, y + strips[index][1] - row_pitch,
-                                x + strips[index][0] + 0.08, y + strips[index][2])
+    # tie ring and tie rows
+    column = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": um(TIE_WIDTH), "l": um(snap(height - 2 * (pitch - TIE_WIDTH) / 2))})
+    # rows abut the columns, with a Metal1 bridge: overlapping ties would merge their contacts into bars
+    span = snap(right_tie - left_tie - TIE_WIDTH)
+    tie_row = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": um(span), "l": um(TIE_WIDTH)})
+    row_metal = tie_row.dbbox_per_layer(drawing.layer(METAL[1]))
+    for index, kind in enumerate(lines):
+        if kind == "tie":
+            y = active_y(index) + strip_middle - TIE_WIDTH / 2
+            drawing.place({"cell": tie_row}, left_tie + TIE_WIDTH, y)
+            for x1, x2 in ((left_tie + 0.1, left_tie + TIE_WIDTH + row_metal.left + 0.1),
+                           (right_tie - span + row_metal.right - 0.1, right_tie + TIE_WIDTH - 0.1)):
+                drawing.box(METAL[1], x1, y + row_metal.bottom, x2, y + row_metal.top)
+    bottom = active_y(len(lines) - 1) + strip_middle - TIE_WIDTH / 2
+    stubs = []
+    for x in (left_tie, right_tie):
+        drawing.place({"cell": column}, x, bottom)
+        drawing.via(1, x + TIE_WIDTH / 2, bottom + TIE_WIDTH / 2, upper=False)
+        stubs.append((snap(x + TIE_WIDTH / 2), snap(bottom + TIE_WIDTH / 2), "VSS"))
 
-    # substrate tie strips between the columns
-    height = (rows + 2 + 2 * edge) * row_pitch
-    tie = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": um(TIE_WIDTH), "l": um(snap(height - 0.4))})
-    for gap in [left_of(column) - COLUMN_GAP / 2 for column in range(-1, columns + 1)] + [right_end + COLUMN_GAP / 2]:
-        x = snap(gap - TIE_WIDTH / 2)
-        drawing.place({"cell": tie}, x, y0 + 0.2)
-        drawing.via(1, x + TIE_WIDTH / 2, y0 + 0.6, upper=False)
-        reach(snap(x + TIE_WIDTH / 2), y0 + 0.6, "VSS")
-
-    stubs = [(x, top, net) for x, (top, net) in tops.items()]
-    box = (-COLUMN_GAP, y0, right_end + COLUMN_GAP, y0 + height)
-    return stubs, box, {"columns": columns, "rows": rows, "plan": plan, "column_pitch": column_pitch, "row_pitch": row_pitch}
+    stubs += [(x, tops[x], net) for x, net in tracks.items()]
+    box = (left_tie, 0.0, right_tie + TIE_WIDTH, height)
+    return stubs, box, {"width": width, "rows": rows, "bands": bands, "pitch": pitch}
 
 
 # periphery: one row of devices below the wiring channel
@@ -442,8 +474,8 @@ def periphery_items(drawing, chains_out):
     for chain in chains_out:
         by_group[chain["group"]].append(chain)
 
-    def item(chain, tie=None):
-        device = drawing.device(chain["model"], chain["w"], chain["l"], chain["series"] * chain["fingers"])
+    def item(chain, tie=None, gates=None):
+        device = drawing.device(chain["model"], chain["w"], chain["l"], gates or chain["series"] * chain["fingers"])
         if chain["series"] > 1 and chain["fingers"] > 1:
             sys.exit(f"cts_core.py: {chain['name']} is stacked and fingered; only the K array takes that")
         if tie:
@@ -455,6 +487,25 @@ def periphery_items(drawing, chains_out):
             strips = [chain["nets"][index % 2] for index in range(chain["fingers"] + 1)]
             gate = chain["gate"]
         return {"device": device, "strips": strips, "gate": gate, "name": chain["name"] if not tie else "dummy"}
+
+    def common_centroid(pair):
+        """Two devices split in halves, ABBA; one shared diffusion where gate and source agree."""
+        if len(pair) != 2 or any(chain["series"] > 1 or chain["fingers"] > 1 for chain in pair):
+            sys.exit(f"cts_core.py: {[chain['name'] for chain in pair]} are not two plain devices to split")
+        first, second = sorted(pair, key=lambda chain: chain["name"])
+        (drain_a, source), (drain_b, source_b) = first["nets"], second["nets"]
+        if source != source_b:
+            drain_b, source_b = source_b, drain_b
+        if source != source_b or first["w"] != second["w"] or first["l"] != second["l"]:
+            sys.exit(f"cts_core.py: {first['name']} and {second['name']} do not share a source and size")
+        if first["gate"] == second["gate"]:
+            device = drawing.device(first["model"], first["w"] / 2, first["l"], 4)
+            return [{"device": device, "strips": [drain_a, source, drain_b, source, drain_a], "gate": first["gate"],
+                     "name": first["name"]}]
+        half = drawing.device(first["model"], first["w"] / 2, first["l"], 1)
+        return [{"device": half, "strips": strips, "gate": chain["gate"], "name": chain["name"]}
+                for chain, strips in ((first, [drain_a, source]), (second, [source, drain_b]),
+                                      (second, [drain_b, source]), (first, [source, drain_a]))]
 
     # mirror legs interdigitated, M1 and M2 alternating in pairs (ABBA), dummies at the ends
     mirror = by_group.pop("mirror", [])
@@ -468,17 +519,24 @@ def periphery_items(drawing, chains_out):
     p_items = []
     if ordered:
         p_items = [item(ordered[0], "VDDA")] + [item(chain) for chain in ordered] + [item(ordered[0], "VDDA")]
+    p_items += common_centroid(by_group.pop("pair", []))
+    p_items += [item(chain) for chain in by_group.pop("tail", [])]
     inverters = by_group.pop("inverter", [])
     p_items += [item(chain) for chain in inverters if "pmos" in chain["model"]]
     n_items = [item(chain) for chain in inverters if "pmos" not in chain["model"]]
+
+    # T switches by group, beside the array's side of the channel
     switches = by_group.pop("switch", [])
-    for chain in sorted(switches, key=lambda chain: (chain["nets"][0], chain["name"])):
+    for chain in sorted(switches, key=lambda chain: (re.sub(r"\D", "", chain["name"]), chain["name"])):
         n_items.append(item(chain))
+    n_items += common_centroid(by_group.pop("load", []))
     for group in ("m3", "m4"):
         n_items += [item(chain) for chain in by_group.pop(group, [])]
+
+    # M7 strings side by side, a one-gate dummy at either end
     strings = by_group.pop("m7", [])
     if strings:
-        n_items += [item(strings[0], "VSS")] + [item(chain) for chain in strings] + [item(strings[0], "VSS")]
+        n_items += [item(strings[0], "VSS", 1)] + [item(chain) for chain in strings] + [item(strings[0], "VSS", 1)]
     if by_group:
         sys.exit(f"cts_core.py: no periphery rule for {sorted(by_group)}")
     return p_items, n_items
@@ -592,19 +650,23 @@ def draw_channel(drawing, array_stubs, row_stubs, top_y):
 
 
 def main():
-    out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/layout/cts_core.gds"
-    ports, devices = read_netlist(ROOT / "cells/cts_core.spice")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("out", nargs="?", default=str(ROOT / "build/layout/cts_core.gds"))
+    parser.add_argument("--netlist", default=str(ROOT / "cells/cts_core.spice"))
+    args = parser.parse_args()
+    out = Path(args.out)
+    ports, devices = read_netlist(Path(args.netlist))
     if ports != PORTS:
         sys.exit(f"cts_core.py: the core's ports are {ports}, not {PORTS}")
     found = chains(devices, ports)
     for chain in found:
         chain["group"] = group_of(chain)
-    array_chains = [chain for chain in found if chain["group"] == "base" or chain["group"] == "m6" or re.fullmatch(r"b\d+", chain["group"])]
+    array_chains = [chain for chain in found if re.fullmatch(r"base|m6|b\d+", chain["group"])]
     drawing = Drawing()
 
     p_items, n_items = periphery_items(drawing, [chain for chain in found if chain not in array_chains])
     width = periphery_width(p_items, n_items)
-    array_stubs, array_box, plan = draw_array(drawing, array_chains, 0.0, width)
+    array_stubs, array_box, plan = draw_array(drawing, array_chains, width)
     row_x = snap((array_box[0] + array_box[2]) / 2 - width / 2)
 
     # the channel's rows from where the periphery's stubs will land, drawn first on a scratch layout
@@ -619,12 +681,12 @@ def main():
     draw_channel(drawing, array_stubs, row_stubs, -CHANNEL_MARGIN)
 
     out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.cell("cts_core")
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     drawing.layout.write(str(out), options)
     box = drawing.top.dbbox()
-    print(f"cts_core: {plan['columns']} x {plan['rows']} K slots, {box.width():.2f} x {box.height():.2f} um, {out}")
+    print(f"cts_core: {plan['rows']} rows of {plan['width']:.2f} um in the K array, "
+          f"{box.width():.2f} x {box.height():.2f} um, {out}")
 
 
 if __name__ == "__main__":
