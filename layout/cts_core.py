@@ -525,7 +525,7 @@ def periphery_items(drawing, chains_out):
     p_items += [item(chain) for chain in inverters if "pmos" in chain["model"]]
     n_items = [item(chain) for chain in inverters if "pmos" not in chain["model"]]
 
-    # T switches by group, beside the array's side of the channel
+    # T switches by group
     switches = by_group.pop("switch", [])
     for chain in sorted(switches, key=lambda chain: (re.sub(r"\D", "", chain["name"]), chain["name"])):
         n_items.append(item(chain))
