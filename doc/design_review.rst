@@ -46,11 +46,11 @@ Findings on the plan
      - The trim span cannot cover a 25 to 45 C process spread
      - High
      - Measure the spread first and choose the array from the curves
-     - trimsweep at three corners and 8 samples; doc/notes/trim-span.md
+     - trimsweep at three corners and 8 samples; doc/notes/sizing-1-first-cut.md
      - Not met: the middle code trips at 89.0 C (ss_cold), 74.7 C (tt) and 47.2 C (ff_hot), a
        spread of 42 C, and the highest code at ff_hot trips at 65.9 C (trim_span_high
        pending); mid-code sigma over 8 samples 3.88 C; the settings tried are in
-       doc/notes/trim-span.md
+       doc/notes/sizing-1-first-cut.md, later rounds in doc/notes/sizing-levers.md
    * - R4
      - The carry step's mismatch pushes a 2.8 C nominal step past 3 C
      - Medium
@@ -182,8 +182,8 @@ Figures are from dev runs of 2026-12-25 on the schematic (``signoff sim signoff/
        can span
      - High
      - Cancel the spread in M7 with short minimum-width units; lift by lengths
-     - trimsweep at three corners; scripts/core_scan.py; doc/notes/trim-span.md (second and
-       third rounds)
+     - trimsweep at three corners; scripts/core_scan.py; doc/notes/sizing-2-short-m7.md,
+       doc/notes/sizing-3-own-fold.md
      - Not met. The short M7 cut the middle-code spread to 16 C, but every lift widened it
        again to 20 to 28 C at a tt trip near 85 C. The scans then showed that the first
        cut's collapse is made by the code switches' leakage into VN

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-# Sizes of the guarded core. doc/notes/trim-span.md records each setting tried: M7's width sets most
+# Sizes of the guarded core. doc/notes/sizing-levers.md and the rounds it lists record each setting tried: M7's width sets most
 # of the corner spread, K (M6_DEVICES against BASE_UNITS) and M3's W/L set the level, and the gate
 # area on VN and VP over the loop current sets how far the reset-and-sample trip lies above the DC
 # fold. Each is passed as NAME=VALUE to this script.

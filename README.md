@@ -66,7 +66,7 @@ The figures come from the `signoff run` inside `.ci/run` on a clean clone of com
 | span_3sigma_high (project) | code-15 trip less 3 sigma, 8 samples | at least 85 C | 82.7 C | 98.2 C | 59.0 C | pending: tt, ff_hot |
 | fold_code15 (cts_core.toml) | code-15 fold on the extracted core | at least 85 C | 88.6 C | 105.1 C | 65.2 C | pending: ff_hot |
 
-The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep rows read the DC fold of each code from the loop itself; the 3-sigma span rows solve codes 0 and 15 alone. The core's collapse is made by its code switches' leakage into VN, which is why ff_hot falls out of the window (doc/notes/core-switch-leakage.md). The settings tried are in doc/notes/trim-span.md, with the curves in doc/trim_span.png. Its fifth round sizes a core whose own fold spreads 4 C from ss to ff with the switches' leakage taken away. An array whose switches keep their leakage off VN is planned and has been through review (doc/notes/core-guarded-array-plan.md, doc/design_review.rst), and is not built. The real-number model puts the fold offset down to the loop's capacitance over its current: about a quarter of today's capacitance would meet the 2 C row (doc/notes/core-collapse-offset.md).
+The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep rows read the DC fold of each code from the loop itself; the 3-sigma span rows solve codes 0 and 15 alone. The core's collapse is made by its code switches' leakage into VN, which is why ff_hot falls out of the window (doc/notes/core-switch-leakage.md). The settings tried are in the sizing rounds of doc/notes/sizing-levers.md, with the curves in doc/trim_span.png. The fifth round (doc/notes/sizing-5-setting-c.md) sizes a core whose own fold spreads 4 C from ss to ff with the switches' leakage taken away. An array whose switches keep their leakage off VN is planned and has been through review (doc/notes/core-guarded-array-plan.md, doc/design_review.rst), and is not built. The real-number model puts the fold offset down to the loop's capacitance over its current: about a quarter of today's capacitance would meet the 2 C row (doc/notes/core-collapse-offset.md).
 
 ## Sign-off and commands
 
@@ -79,7 +79,7 @@ Two commands do all the set-up on a fresh machine (they install what is missing 
 | `make trim` | The main job at tt: the trim search with cts_trim in d_cosim at the 85 C soak, the code it chose, and the trimmed trip by reset and sample on the 1 C grid (about 4 minutes of CPU at tt) |
 | `make check` | The tests: the core netlist against its generator and the readout's mirror copies against the core, the logic testbench, the core layout and our own LU.b and wide-line spacing check on it, the unit tests of the measurement code, the model, the logic bench, the flow script and the layout rules, signoff/pending, the whole `signoff run` of both configurations (which runs the model bench, the logic's benches and its OpenROAD flow among the others), and each bench's run count and CPU time |
 
-`.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts, doc/bistability.png and doc/period.png from its model bench run at tt, and doc/trim_yield.png from `make yield`, which runs the model bench with 1,000 model chips at each corner (doc/notes/model-yield.md). `make layout-png` redraws doc/cts_core_layout.png, and `make flow` takes the trim logic through the stock OpenROAD flow alone. `make crossings` runs each block's shortest bench at the crossing corners outside CI (doc/notes/crossings.md). `scripts/core_scan.py` scans the core alone while sizing it (doc/notes/trim-span.md).
+`.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts, doc/bistability.png and doc/period.png from its model bench run at tt, and doc/trim_yield.png from `make yield`, which runs the model bench with 1,000 model chips at each corner (doc/notes/model-yield.md). `make layout-png` redraws doc/cts_core_layout.png, and `make flow` takes the trim logic through the stock OpenROAD flow alone. `make crossings` runs each block's shortest bench at the crossing corners outside CI (doc/notes/crossings.md). `scripts/core_scan.py` scans the core alone while sizing it (doc/notes/sizing-levers.md).
 
 The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for the trim logic (d_cosim's ivlng and the testbenches), KLayout's Python module for the layout and the layout-rule check (installed from PyPI by the set-up if missing), OpenROAD-flow-scripts with Yosys, OpenROAD and the kit's KLayout DRC deck for the logic's flow (FLOW_HOME, default /opt/orfs/flow), Python 3 with NumPy for the model, and GNU make; matplotlib only for `make plots`. The kit is IHP SG13G2 under PDK_ROOT (default /opt/pdk).
 
@@ -95,5 +95,5 @@ The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for 
 | layout/ | cts_core.py, the klayout.db script that draws the core from its netlist with the kit's PCells, png.py for its picture, and the planted layout fault |
 | signoff/ | cts.toml, the locked cts.limits.toml, cts_core.toml for the drawn core, and the pending list |
 | scripts/ | gen_core.py (types out the core), core_scan.py (core-only fold and transfer scans), layout_rules.py (LU.b and wide-line spacing on a GDS), bench_cost.py, plot_trim_span.py and plot_model.py (the datasheet's plots), setup.sh |
-| doc/ | datasheet.md, design_review.rst, its plots (trim_span.png, bistability.png, period.png, trim_yield.png, cts_core_layout.png), and doc/notes/: one note for each design failure with its cause and fix, trim-span.md with the trip at every code and the settings tried, and model-yield.md with the yield record |
+| doc/ | datasheet.md, design_review.rst, its plots (trim_span.png, bistability.png, period.png, trim_yield.png, cts_core_layout.png), and doc/notes/: one note for each design failure with its cause and fix, sizing-1-first-cut.md to sizing-5-setting-c.md and sizing-levers.md with the trip at every code and the settings tried, and model-yield.md with the yield record |
 | tests/ | Tests of the benches' measurement code and the model, of the layout-rule script (cases drawn by tests/cases/layout_rule_cases.py), of the readout-copy check (cases in tests/cases/readout_copy_cases.py) and of the logic bench (typed chips in tests/cases/logic_chips.py), and tests/faults/ with the planted circuit and logic faults |

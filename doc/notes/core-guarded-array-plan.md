@@ -9,7 +9,7 @@ The present core collapses because its array switches leak into VN, about 1 to 1
 NMOS with VN across it at ff and 88 C, whatever its size (doc/notes/core-switch-leakage.md). Fifteen
 such switches move the fold of the loop by 12 C at tt and 44 C at ff, which puts the whole window
 at ff_hot below 85 C. With the switches' leakage taken away in simulation, setting C of
-doc/notes/trim-span.md (fifth round) folds within 4 C from ss to ff at every code, with steps of
+doc/notes/sizing-5-setting-c.md folds within 4 C from ss to ff at every code, with steps of
 2.5 C at most and 144 nA a branch at code 8 at tt. A first guarded switch, with its middle node
 pulled to VDDA while open, leaked into VN while the loop collapsed and held it alive at ff. So the
 guard has to follow VN in both states.

@@ -16,7 +16,7 @@ The isolation was checked in three ways:
 
 ## Results
 
-The nominal fold is 74.59 C. At a 4 C grid the same core reads 74 C, and the trim sweep's whole-macro bisection gives 74.7 C (doc/notes/trim-span.md). All folds are in C. Sigma is the sample sigma (n - 1).
+The nominal fold is 74.59 C. At a 4 C grid the same core reads 74 C, and the trim sweep's whole-macro bisection gives 74.7 C (doc/notes/sizing-1-first-cut.md). All folds are in C. Sigma is the sample sigma (n - 1).
 
 | Group | Devices | Seed 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | Mean | Sigma |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Note that the draws are taken in netlist order and the mirror comes first in the
 
 ## Against the trim sweep
 
-The trim sweep gave a middle-code sigma of 3.88 C over 8 samples (code 8, doc/notes/trim-span.md). The core alone with all groups gives 3.09 C over 8 seeds. That is a ratio of 1.26, which is well inside the sampling spread of two 8-sample sigmas. The trim sweep runs the whole macro with signoff's own seeds, so its samples are not these samples. The comparison says only that the core's own devices account for most or all of the measured sigma, and that the mirror is most of that.
+The trim sweep gave a middle-code sigma of 3.88 C over 8 samples (code 8, doc/notes/sizing-1-first-cut.md). The core alone with all groups gives 3.09 C over 8 seeds. That is a ratio of 1.26, which is well inside the sampling spread of two 8-sample sigmas. The trim sweep runs the whole macro with signoff's own seeds, so its samples are not these samples. The comparison says only that the core's own devices account for most or all of the measured sigma, and that the mirror is most of that.
 
 ## Commands
 

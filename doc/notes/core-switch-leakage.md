@@ -1,6 +1,6 @@
 # Core: the fold comes from the code switches' leakage into VN
 
-**Failure.** The trim span misses at ff_hot because the whole window sits 16 to 28 C below ss and tt, and every lever that lifts the window (M3 length, K, M7 strings) lifts ff by only about two thirds as much as tt (doc/notes/trim-span.md, second round). We looked for the ff mechanism before sizing anything else.
+**Failure.** The trim span misses at ff_hot because the whole window sits 16 to 28 C below ss and tt, and every lever that lifts the window (M3 length, K, M7 strings) lifts ff by only about two thirds as much as tt (doc/notes/sizing-2-short-m7.md). We looked for the ff mechanism before sizing anything else.
 
 **Cause.** The first cut's collapse is not the fold of the reference's Fig. 2. It is made by the off-state leakage of the K array's switches into VN. Each ON unit has its `xshort` switch off with VN across it, and each OFF unit has its `xon` switch off with VN across it, so fifteen switches of 0.15u/1u and 0.3u/1u leak from VN to ground whatever the code. A 0.15u/1u NMOS at VGS = 0 and VDS = 0.15 V passes 0.11 nA at tt and 1.35 nA at ff, 50 C, and 0.48 nA and 4.5 nA at 85 C (leakage deck, 2026-12-25). The units themselves carry only 2 to 5 nA each at the fold, because a unit is 0.5u/30u, so fifteen such leaks are a large part of the current in M5, they grow exponentially with temperature, and they are about ten times larger at ff.
 
@@ -10,7 +10,7 @@ We ran three checks with `scripts/core_scan.py` (2026-12-25, code 8, the first-c
 |---|---|---|
 | `fold first:` | 74 C | 46 C |
 | `fold quiet:SWITCH_LENGTH=10u,SWITCH_ON_WIDTH=0.15u` (leakage about ten times lower) | none in -40 to 150 C | none in -40 to 150 C |
-| `GROUP_CORNER=switch_on+switch_short:tt`, setting B of trim-span.md at ff | | none in -40 to 150 C (50 C with the switches at ff) |
+| `GROUP_CORNER=switch_on+switch_short:tt`, setting B of doc/notes/sizing-1-first-cut.md at ff | | none in -40 to 150 C (50 C with the switches at ff) |
 | `transfer first:` at 60 C, VB where I2 = I1 | 0.05, 0.15 and 0.36 V (points C, B and A) | |
 | `transfer quiet:...` at 60 C | 0.39 V only | |
 

@@ -46,7 +46,7 @@ Trimsweep was not run at ss_bcs and ff_wcs. It is a DC bench and no cell has a r
 
 ## Cases
 
-**Trim span at ff and low supply.** At ff_hot_lv the highest code trips at 62.8 C, so trim_span_high (at least 85 C) would be missed by 22 C, 3 C worse than at ff_hot and 1.32 V (65.9 C). This is the corner spread of the core described in trim-span.md, which leaves no array of this core able to reach 85 C at ff. It already stands in signoff/pending for ff_hot, and the crossing adds no new cause.
+**Trim span at ff and low supply.** At ff_hot_lv the highest code trips at 62.8 C, so trim_span_high (at least 85 C) would be missed by 22 C, 3 C worse than at ff_hot and 1.32 V (65.9 C). This is the corner spread of the core described in doc/notes/sizing-1-first-cut.md (Spread against span), which leaves no array of this core able to reach 85 C at ff. It already stands in signoff/pending for ff_hot, and the crossing adds no new cause.
 
 **Bias legs at -40 C.** At ss and -40 C the reference legs settle at 19.8 nA (floor and startup agree), just below the 20 nA that the floor row asks at 105 C. The reference is PTAT, so its current falls with temperature. The row holds at 105 C at every crossing, and no row sets a floor at the cold end, so this is listed and not treated as a miss. With the comparator sink read at half the supply (3/5 of a unit), the sink reads 19.24 nA there (floor bench, ss, -40 C, 1.32 V, 2026-12-25).
 
