@@ -1,10 +1,11 @@
 Core fold at code 15: DC solutions of the core alone, from a kick into VB
 * Each temperature is solved with 200 nA kicked into VB, which leaves only the upper point A,
 * and the kick is then swept to zero: the loop stays on A below the fold and collapses above
-* it. At ff the collapsed loop is held up by leakage (VB near 0.1 V, tens of nA), so a current
-* threshold would not read it; a collapse is VB at zero kick below 0.35 of VB at full kick.
-* The fold is bisected on [-40, 150] C to 190/2^11 C; a code that has collapsed at -40 C or
-* still holds at 150 C leaves fold_c unprinted.
+* it. A collapse is the loop current at zero kick below 0.015 of its current at full kick, read
+* in M2's first leg: the legs share VP, so one leg's ratio is the loop's, whatever their count.
+* The fold is bisected on [-40, 125] C to 165/2^11 C; a code that has collapsed at -40 C or
+* still holds at 125 C leaves fold_c unprinted. Above 125 C the collapsed loop's leakage at ff
+* nears A's current at the fold (doc/notes/core-fold-bench.md).
 vsup vdda 0 {vdd}
 xdut vdda 0 pbias vb vn vp code0 code1 code2 code3 cts_core
 
@@ -30,8 +31,9 @@ xload4 0 vp vdda vdda sg13_lv_pmos w=1u l=4u
 ikick vdda vb dc 0
 .control
 set num_threads=1
+save @n.xdut.xm2_0a.nsg13_lv_pmos[ids]
 let low = -40
-let high = 150
+let high = 125
 let trial = 0
 let bad = 0
 while trial < 13
@@ -44,11 +46,12 @@ while trial < 13
   end
   option temp=$&temp_c
   dc ikick 200n 0 -20n
-  let ratio = v(vb)[10] / v(vb)[0]
+  let leg = abs(@n.xdut.xm2_0a.nsg13_lv_pmos[ids])
+  let ratio = leg[10] / leg[0]
   set ratio_last = "$&ratio"
   destroy all
   let folded = 0
-  if $ratio_last < 0.35
+  if $ratio_last < 0.015
     let folded = 1
   end
   if trial = 0
@@ -74,7 +77,7 @@ if bad = 0
   let fold_c = high
   print fold_c
 else
-  echo no fold inside -40 to 150 C
+  echo no fold inside -40 to 125 C
 end
 .endc
 .end
