@@ -32,6 +32,8 @@ KICK_POINTS = 200 // KICK_STEP_NA
 
 # Tian's method (Tian et al., Striving for small-signal stability): a 0 V probe between VR and
 # xfout's gate, a current probe into VR, two AC runs; exact at a break with loads on both sides.
+# A large-L, large-C break there takes xfout's gate off VR's load and read 1.7 MHz and 58 degrees
+# against 443 kHz and 73 degrees (tt, code 0, alive).
 AC_START_HZ, AC_STOP_HZ, AC_POINTS = 0.01, 1e9, 20
 
 # The alive run holds VB at point A's level from the kick sweep through HOLD_H, open above a
