@@ -2,7 +2,7 @@ Core fold at code 15: DC solutions of the core alone, from a kick into VB
 * Each temperature is solved with 200 nA kicked into VB, which leaves only the upper point A,
 * and the kick is then swept to zero: the loop stays on A below the fold and collapses above
 * it. A collapse is the loop current at zero kick below 0.015 of its current at full kick, read
-* in M2's first leg: the legs share VP, so one leg's ratio is the loop's, whatever their count.
+* in a copy of an M2 leg on VP: one leg's ratio is the loop's, whatever the count of legs.
 * The fold is bisected on [-40, 125] C to 165/2^11 C; a code that has collapsed at -40 C or
 * still holds at 125 C leaves fold_c unprinted. Above 125 C the collapsed loop's leakage at ff
 * nears A's current at the fold (doc/notes/core-fold-bench.md).
@@ -20,18 +20,16 @@ rc2 code2 vcode 1k
 rc3 code3 vcode 1k
 vcode vcode 0 {vdd}
 
-* readout mirror legs of cts_output on VP
-xload0 0 vp vdda vdda sg13_lv_pmos w=1u l=4u
-xload1 0 vp vdda vdda sg13_lv_pmos w=1u l=4u
-xload2 0 vp vdda vdda sg13_lv_pmos w=1u l=4u
-xload3 0 vp vdda vdda sg13_lv_pmos w=1u l=4u
-xload4 0 vp vdda vdda sg13_lv_pmos w=1u l=4u
+* cts_output's two loop copies on VP; the collapse test reads the first, a device of this deck,
+* since the extracted core's devices are renumbered
+xload0 0 vp vdda vdda sg13_lv_pmos w=1u l=16u
+xload1 0 vp vdda vdda sg13_lv_pmos w=1u l=16u
 
 * the kick, a test fixture
 ikick vdda vb dc 0
 .control
 set num_threads=1
-save @n.xdut.xm2_0a.nsg13_lv_pmos[ids]
+save @n.xload0.nsg13_lv_pmos[ids]
 let low = -40
 let high = 125
 let trial = 0
@@ -46,7 +44,7 @@ while trial < 13
   end
   option temp=$&temp_c
   dc ikick 200n 0 -20n
-  let leg = abs(@n.xdut.xm2_0a.nsg13_lv_pmos[ids])
+  let leg = abs(@n.xload0.nsg13_lv_pmos[ids])
   let ratio = leg[10] / leg[0]
   set ratio_last = "$&ratio"
   destroy all

@@ -103,7 +103,7 @@ def netlist():
               "* The devices whose channel sits on VN while closed are minimum size, for their gate current."]
     for bit in range(4):
         lines += [nmos(f"tg{bit}a", f"s{bit}", f"codeb{bit}", f"g{bit}", T_WIDTH, T_LENGTH),
-                  nmos(f"tg{bit}b", f"g{bit}", f"codeb{bit}", "VSS", GROUND_WIDTH, GROUND_LENGTH, "long: leaks from VR when open"),
+                  nmos(f"tg{bit}b", f"g{bit}", f"codeb{bit}", "VSS", GROUND_WIDTH, GROUND_LENGTH, "shortest leaks least here"),
                   nmos(f"tg{bit}r", f"g{bit}", f"CODE{bit}", "VR", T_WIDTH, T_LENGTH),
                   nmos(f"tv{bit}a", "VN", f"CODE{bit}", f"h{bit}", T_WIDTH, T_LENGTH),
                   nmos(f"tv{bit}b", f"h{bit}", f"CODE{bit}", f"s{bit}", T_WIDTH, T_LENGTH),
