@@ -11,11 +11,11 @@ from pathlib import Path
 # area on VN and VP over the loop current sets how far the reset-and-sample trip lies above the DC
 # fold. Each is passed as NAME=VALUE to this script.
 BASE_UNITS = 11
-UNIT_SERIES = 3
-ARRAY_UNIT_SERIES = 16
+UNIT_SERIES = 1
+ARRAY_UNIT_SERIES = 3
 UNIT_WIDTH = "0.5u"
 UNIT_LENGTH = "10u"
-M6_DEVICES = 27
+M6_DEVICES = 118
 M6_FINGERS = 1
 M3_WIDTH = "0.6u"
 M3_LENGTH = "13u"
@@ -54,6 +54,10 @@ def unit(source, tag, series=None):
     return stack(f"m5{tag}", "VN", "VN", source, UNIT_WIDTH, series=series)
 
 
+def devices(series, size):
+    return f"one {size}" if series == 1 else f"{series} {size} in series"
+
+
 def nmos(name, drain, gate, source, width, length, note=""):
     return f"x{name} {drain} {gate} {source} VSS sg13_lv_nmos w={width} l={length}" + (f"   $ {note}" if note else "")
 
@@ -79,19 +83,20 @@ def netlist():
         lines += stack(f"m1_{leg}", "VB", "VP", "VDDA", MIRROR_WIDTH, series=MIRROR_SERIES, length=MIRROR_LENGTH,
                        device="sg13_lv_pmos", bulk="VDDA")
     lines += ["",
-              f"* M3: {M3_STRINGS} string{'s' * (M3_STRINGS > 1)} of {M3_SERIES} {M3_WIDTH}/{M3_LENGTH}; VB = VGS3 + VGS5",
+              f"* M3: {M3_STRINGS} string{'s' * (M3_STRINGS > 1)} of {devices(M3_SERIES, f'{M3_WIDTH}/{M3_LENGTH}')}; VB = VGS3 + VGS5",
               "* Its W/L sets the window's level; its width sets its own corner shift, which trims the spread."]
     for string in range(M3_STRINGS):
         lines += stack(f"m3_{string}" if M3_STRINGS > 1 else "m3", "VB", "VB", "VN", M3_WIDTH, series=M3_SERIES, length=M3_LENGTH)
     lines += [nmos("m4", "VP", "VB", "x", M4_WIDTH, M4_LENGTH, "keeps M6 saturated"),
               "",
-              f"* M5: {BASE_UNITS} base units and the binary array; a unit is {UNIT_SERIES} {UNIT_WIDTH}/{UNIT_LENGTH} in series",
-              "* 0.5u keeps most of the narrow-width threshold shift out of M5 and M6."]
+              f"* M5: {BASE_UNITS} base units and the binary array; a unit is {devices(UNIT_SERIES, f'{UNIT_WIDTH}/{UNIT_LENGTH}')}",
+              "* 0.5u keeps most of the narrow-width threshold shift out of M5 and M6. Their gate area on VN",
+              "* sets most of how far the reset-and-sample trip lies above the DC fold."]
     for index in range(BASE_UNITS):
         lines += unit("VSS", f"base{index}")
     lines += ["",
               f"* array: group n is in while CODEn is low, so code 15 has the fewest units and the highest trip",
-              f"* An array unit is {ARRAY_UNIT_SERIES} {UNIT_WIDTH}/{UNIT_LENGTH} in series, a fine step of K."]
+              f"* An array unit is {devices(ARRAY_UNIT_SERIES, f'{UNIT_WIDTH}/{UNIT_LENGTH}')}, a fine step of K."]
     for bit in range(4):
         for index in range(2 ** bit):
             lines += unit(f"s{bit}", f"b{bit}_{index}", ARRAY_UNIT_SERIES)
