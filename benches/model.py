@@ -351,6 +351,25 @@ def trim_yield(trips, seed, count):
     return share_inside(trimmed_trips(trips, seed, count))
 
 
+def period_shifts(model, code, trip):
+    """The trimmed code's trip for a reset period 10% longer and 10% shorter, on a 0.05 C grid: a trip
+    that the settle limits moves with the MCU's clock, which may differ from the tester's."""
+    curves = model.code_curves(code)
+    timing = model.refined.get(code, model.period)
+    start, width, current = model.reset
+    fine = np.arange(max(trip - 8, curves.temps[0]), min(trip + 8, curves.temps[-1]) + 0.01, 0.05)
+    found = {}
+    for name, scale in (("nominal", 1.0), ("long", 1.1), ("short", 0.9)):
+        period = cts_model.Period(PERIOD_US * scale, start, width, current, timing.cap_vb, timing.cap)
+        found[name] = cts_model.model_trip(curves, period, model.threshold, fine)
+        if found[name] is None:
+            raise SimulationError(f"the model reads cool up to {fine[-1]:.1f} C with a {name} period")
+    print(f"period_trip_c = {found['nominal']:.2f}")
+    print(f"period_long_shift_c = {found['long'] - found['nominal']:.2f}")
+    print(f"period_short_shift_c = {found['short'] - found['nominal']:.2f}")
+    print(f"period_shift_c = {max(abs(found['long'] - found['nominal']), abs(found['short'] - found['nominal'])):.2f}")
+
+
 def run(bench):
     model = Model(bench)
     start, width, current = model.reset
@@ -366,6 +385,7 @@ def run(bench):
         raise SimulationError(f"the model reads cool with code {code} up to {CURVE_HIGH_C} C")
     print(f"code = {code}")
     print(f"model_trip_c = {trip:.0f}")
+    period_shifts(model, code, trip)
 
     # codes 0, 8 and 15 with C read at code 8 and the soak; the yield takes the trimmed code's own
     trips = {}

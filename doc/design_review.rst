@@ -499,3 +499,103 @@ below; nothing of it is built yet.
        load (131 to 141 degrees with the assumed sizes); A1, B1 and B2 at 0.15u/0.13u
      - a stability bench of the follower
      - plan revised; not built
+
+Third round: the corners measured
+=================================
+
+The corners, the switches' leakage, the collapse near the fold and the guarded array were read
+once more and the plan revised (R19 to R23); one reviewer then worked the revised plan at every
+corner (R24 to R28). G1 to G5 above are built with it: the guarded array and its follower (G4,
+G5), M7 as four strings of 32 and M3 as two strings of two (G2), the quarter-unit tail (G3) and
+the offset cut by the sixth sizing round before any layout (G1). Figures are from the dev runs of
+2026-12-25 named in each row, on the schematic, unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest result
+   * - R19
+     - The first cut's fold was made by its array switches: fifteen open switches with VN across
+       them leak a large part of M5's current near the fold, tenfold more at ff, and with quiet
+       switches the loop does not fold at all
+     - High
+     - Per-group T switches whose middle nodes sit at VR, the output of a unity-gain follower of
+       VN with a quarter-unit tail from PBIAS, which joins cts_core's ports; the devices whose
+       channel sits on VN while closed are 0.15u/0.13u
+     - follower bench (rows follower_phase_margin and follower_startup_collapse); the trim
+       sweep's DC folds at three corners; readout_collapse_margin at ff_hot
+     - @@R19
+   * - R20
+     - The trim sweep read DC folds, which lay 10 to 29 C below the reset-and-sample trips, so its
+       span rows read the wrong figure
+     - High
+     - The trim sweep reads each code's reset-and-sample trip through the real-number model,
+       fitted in the same run, with its DC fold beside it and the transistors' trip at codes 0, 7,
+       8 and 15 at the nominal corners
+     - trimsweep bench; row trimsweep_model_error
+     - @@R20
+   * - R21
+     - A trip that the settle limits moves with the reset period, and the MCU's clock may differ
+       from the tester's by 10%
+     - Medium
+     - A printed figure: the model's trimmed trip for a period 10% longer and shorter
+     - stretch row clock_period (model bench)
+     - @@R21
+   * - R22
+     - The macro's trip, hold and supply run on the core's schematic, not its extraction
+     - Medium
+     - The layout key for cts_core in signoff/cts.toml, with benches cheap enough for CI
+     - signoff/cts.toml (values.csv names the netlist)
+     - Not built: the guarded core is drawn and signed off alone (signoff/cts_core.toml); the
+       macro benches still read the schematic (pending, core_extracted)
+   * - R23
+     - Power and the collapse pull against each other: the collapse wants loop current near the
+       fold
+     - Medium
+     - The design's budget is 0.54 uA at tt and 27 C, 10% under the row; the loop takes what the
+       collapse needs
+     - power bench, with its breakdown by block
+     - @@R23
+   * - R24
+     - A 2 C fold offset is out of reach of the named levers within the power row
+     - Medium
+     - The design works to the 10 C that the rows need (R25); fold_offset keeps its 2 C and stays
+       pending with its best figure
+     - sixth sizing round (doc/notes/sizing-6-fold-offset.md), three or more candidates through
+       the model bench at every corner
+     - @@R24
+   * - R25
+     - With a large offset the trimmed code has no point A at 70 C, where loop_floor reads the
+       loop
+     - High
+     - The trimmed code's DC fold at 75 C or above at every corner, which caps the offset near
+       10 C
+     - trip bench (fold beside the trip); row loop_floor
+     - @@R25
+   * - R26
+     - CI with the extracted guarded core and transistor trips in every sample would take 1.5 to
+       2.5 hours
+     - Medium
+     - Transistor trips at the nominal corners only, the model alone in mismatch samples; the trip
+       search from the fold plus that corner's measured offset; the cost table printed
+     - scripts/bench_cost.py in CI
+     - @@R26
+   * - R27
+     - On the 1 C grid a small positive step reads 0, and so does a reversed one
+     - Medium
+     - The model bisects each code's reset-and-sample edge to 0.05 C, finer at the carry
+     - row min_step over 8 samples
+     - @@R27
+   * - R28
+     - The model's capacitance was read at one code, which put code 0 2 C off at ss_cold
+     - Medium
+     - The capacitance read at each code that a row uses, and the model held to the transistors
+       at codes 0, 7, 8 and 15
+     - trimsweep's model-against-transistor differences (row trimsweep_model_error)
+     - @@R28
