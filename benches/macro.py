@@ -39,10 +39,13 @@ COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
-# Reset and sample read 10 to 18 C above the DC fold with the 16u mirror, 13 C at tt, where the
-# mismatch samples run (doc/notes/core-collapse-offset.md); the search starts 12 C above the fold.
-# The guess only orders the runs: from 6 C the trip at tt took six runs, from 12 C two.
-DC_TO_TRANSIENT = 12
+# Reset and sample read 5.7 to 6.4 C above the DC fold (trip bench at each corner, 2026-12-25), so the
+# search starts from the fold's next degree plus this corner's offset. The guess only orders the runs.
+OFFSET_GUESS_C = {"tt": 5, "ss_cold": 5, "ff_hot": 6}
+
+
+def offset_guess():
+    return OFFSET_GUESS_C.get(os.environ.get("SIGNOFF_CORNER", ""), 5)
 
 # The readout's collapsed current is read at HOTTEST_C, the top of the fold's range. The loop counts as
 # collapsed at a lower temperature when its copies carry less than COLLAPSED_FACTOR times that current:
@@ -372,7 +375,7 @@ class Bench:
         """The least temperature on the 1 C grid that reads hot after reset and sample, searched from
         a guess (by default the DC fold) by transients; the guess only orders the runs."""
         if guess is None:
-            guess = math.ceil(self.dc_fold(code, vdd=vdd, tag=tag)["fold_c"]) + DC_TO_TRANSIENT
+            guess = math.ceil(self.dc_fold(code, vdd=vdd, tag=tag)["fold_c"]) + offset_guess()
         return trip_in_range(lambda temp: self.static(f"trip{tag}_{temp}", code, temp, vdd=vdd)["hot"],
                              guess, TRIP_LOW, TRIP_HIGH)
 
@@ -380,7 +383,7 @@ class Bench:
 def bench_trip(bench):
     code = bench.search()
     fold = bench.dc_fold(code)
-    trip = bench.trip(code, guess=math.ceil(fold["fold_c"]) + DC_TO_TRANSIENT)
+    trip = bench.trip(code, guess=math.ceil(fold["fold_c"]) + offset_guess())
     offset = fold_offset(trip, fold["fold_c"])
     fold_ratio, collapse_ratio = readout_ratios(fold["copy_alive"], fold["sink_alive"],
                                                 [(fold["copy_gone"], fold["sink_gone"]),

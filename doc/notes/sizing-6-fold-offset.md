@@ -39,6 +39,10 @@ Each candidate below was typed out by `scripts/gen_core.py` with the settings gi
 | H2 | H1, mirror and copies 12u | 323 | 0.948 pF | 58.5 / 54.1 / 51.7 C | 4 / 4 / 4 C | 13 / 15 / 15 | 150 nA |
 | I1 | H1, 118 M6 units | 353 | 1.172 pF | 67.4 / 63.0 / 60.3 C | 5 / 5 / 5 C | 8 / 11 / 12 | 202 nA |
 | I2 | I1, mirror and copies 12u | 353 | 1.001 pF | 67.6 / not run / 60.6 C | 3 / not run / 4 C | 9 / 11 / 12 | 202 nA |
+| J1 | I1 with beta3, beta5, beta6 and beta7 at three quarters: three M7 strings, 0.5u/13.3u units, M3 of 17.3u | 321 | 1.149 pF | 55.6 / 53.8 / 53.9 C | 6 / 6 / 6 C | 14 / 14 / 14 | 135 nA |
+| J2 | I1 at two thirds: three M7 strings of 36, 0.5u/15u units, M3 of 19.5u | 333 | 1.202 pF | not run / 50.2 / 51.3 C | not run / 8 / 8 C | not run / 15 / 14 | not run |
+| K1 | J1, 150 M6 units | 353 | 1.214 pF | 62.0 / 60.4 / 60.4 C | 6 / 6 / 7 C | 11 / 11 / 11 | 167 nA |
+| K2 | J2, 175 M6 units | 390 | 1.324 pF | not run / 60.7 / 61.8 C | not run / 7 / 7 C | not run / 10 / 9 | 162 nA |
 
 F's model bench at tt stopped on its reset run (doc/notes/sample-reset-timestep.md), and the runs marked "not run" were stopped once the candidate had been judged. The model's trips are on the 1 C grid, so each offset is good to about 1 C.
 
@@ -53,4 +57,6 @@ What the table shows:
 
 ## Choice
 
-I1 is the core: single 0.5u/10u units, 11 base units, array units of three, 118 M6 units, the 16u mirror with two readout copies, M7 as four strings of 32 0.18u/0.75u, M3 as two strings of two 0.6u/13u, and 0.13u ground switches. Its offset is about 5 C at every corner, half the budget, and the search puts codes 8, 11 and 12 at ss_cold, tt and ff_hot, near the middle of the span. The code-0 spread is 7 C. The price is current. One branch carries 202 nA at tt, 27 C and code 8, against 55 nA on the starting core, with K about four times larger and units a third as long (doc/notes/power-guarded-core.md).
+I1 met the offset with room to spare but drew 0.610 uA at tt and 27 C (power bench, trimmed code 10), over the row's 0.6 uA (doc/notes/power-guarded-core.md). Scaling the betas of M3, M5, M6 and M7 together keeps the fold's ratios, so J1 and J2 kept the window's shape at three quarters and two thirds of the current, with the window lower by the longer units' lower threshold. K then lifted it back.
+
+K1 is the core: single 0.5u/13.3u units, 11 base units, array units of three, 150 M6 units, the 16u mirror with two readout copies, M7 as three strings of 32 0.18u/0.75u, M3 as two strings of two 0.6u/17.3u, and 0.13u ground switches, 353 devices. Its model offset is 6 to 7 C at every corner, within the 10 C budget, the search puts code 11 at all three corners, and the code-0 spread is 1.6 C. J2's shape needed more M6 units for the same lift and gave a larger offset (K2).

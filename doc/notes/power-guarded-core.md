@@ -1,0 +1,9 @@
+# Power of the guarded core
+
+**Failure.** The first core of the sixth sizing round that met the fold offset (I1 in doc/notes/sizing-6-fold-offset.md: 118 M6 units of one 0.5u/10u, four M7 strings) drew 0.610 uA from VDDA at tt and 27 C with its trimmed code 10, over the row power's 0.6 uA. The core took 476 nA of it, the bias 72 nA, the output 38 nA and the sample block 23 nA (`signoff sim signoff/cts.toml power --corner tt --samples 0` in a scratch copy, 2026-12-25).
+
+**Cause.** The offset fell because the gate on VB, VN and VP fell to half, and the window was then lifted back to 85 C with K, four times the starting core's. The loop current at 27 C rises with K and with the distance from 27 C to the fold, so each branch carried 202 nA at code 8 against 55 nA.
+
+**Fix.** The fold condition holds ratios of the betas of M3, M5 and M7 (sizing round 5, What sets the spread), so scaling all of them, with M6, by three quarters keeps the fold's shape at three quarters of the current: three M7 strings in place of four, units of 0.5u/13.3u in place of 10u and M3 of 17.3u in place of 13u. The longer units' lower threshold dropped the window by about 9 C, and 150 M6 units in place of 118 lifted it back. The chosen core (K1) draws 0.551 uA at tt and 27 C with its trimmed code 11: 417 nA in the core, 72 nA in the bias, 38 nA in the output and 23 nA in the sample block (`signoff sim signoff/cts.toml power --corner tt --samples 0`, 2026-12-25). Its loop carries 93 to 95 nA a branch at 70 C at every corner (loopfloor bench), against the row's 20 nA.
+
+That meets the row but is 11 nA over the design's own budget of 0.54 uA (architecture, Budgets). A core with 140 M6 units (L1) trims to code 12 at every corner with the same offset, but its code-15 DC fold came to 85.3 to 85.6 C in the model against the 85 C of the drawn core's row fold_code15, so K1 was kept. The reset injector, sized for the first cut's 0.48 pC lift, now delivers 1.03 pC against a lift of 0.28 pC at ff_hot and 1.08 V (reset_margin 3.66); the reset phase, 4.5 pC of VDDA charge a period (45 nA on average), is the next place to look for those 11 nA.
