@@ -77,9 +77,16 @@ def read_netlist(path):
             ports = fields[2:]
         elif fields[0].lower().startswith("x") and len(fields) >= 6:
             params = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            devices.append({"name": fields[0][1:], "d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
-                            "model": fields[5], "w": value_of(params["w"]), "l": value_of(params["l"]),
-                            "ng": int(params.get("ng", 1))})
+            device = {"name": fields[0][1:], "d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
+                      "model": fields[5], "w": value_of(params["w"]), "l": value_of(params["l"]),
+                      "ng": int(params.get("ng", 1))}
+            # A fingered M6 device is drawn as one K unit a finger, for the common centroid; LVS merges
+            # the parallel units back into it.
+            if device["name"].startswith("m6_") and device["ng"] > 1:
+                devices += [dict(device, name=f"{device['name']}_{finger}", w=device["w"] / device["ng"], ng=1)
+                            for finger in range(device["ng"])]
+            else:
+                devices.append(device)
     return ports, devices
 
 
