@@ -263,9 +263,12 @@ class Trim(unittest.TestCase):
         self.assertEqual(cts_model.exhaustive_code([False] * 16), 0)
 
     def test_k_ratio(self):
-        self.assertAlmostEqual(cts_model.k_ratio(15), 90 / 28)
-        self.assertAlmostEqual(cts_model.k_ratio(0), 90 / 43)
-        self.assertAlmostEqual(cts_model.k_ratio(7), 90 / 36)
+        # group n in while CODEn is low: no array unit at code 15, all 15 at code 0, group 3's 8 at code 7
+        units, base, weight = cts_model.M6_UNITS, cts_model.M5_BASE_UNITS, cts_model.ARRAY_UNIT_WEIGHT
+        self.assertAlmostEqual(cts_model.k_ratio(15), units / base)
+        self.assertAlmostEqual(cts_model.k_ratio(0), units / (base + 15 * weight))
+        self.assertAlmostEqual(cts_model.k_ratio(7), units / (base + 8 * weight))
+        self.assertAlmostEqual(cts_model.k_ratio(8), units / (base + 7 * weight))
         with self.assertRaises(ValueError):
             cts_model.k_ratio(16)
 
