@@ -96,7 +96,9 @@ crossings:
 SWEEP_RUNS = $(foreach run,$(wildcard build/signoff/cts/spec/trimsweep/*/),$(if $(findstring _ends_,$(run)),,$(run)))
 
 # the datasheet's plots from the runs of the last `make check` (build/signoff/cts) and of
-# `make yield`; needs matplotlib. The trim sweep's runs with ends=1 hold codes 0 and 15 alone.
+# `make yield`; needs matplotlib. The trim sweep's corner runs give the model's trip and DC fold
+# of every code and the transistors' trip of codes 0, 7, 8 and 15 (command.log), its samples the
+# model at codes 0, 7, 8 and 15; its runs with ends=1 hold codes 0 and 15 alone.
 plots:
 	$(PYTHON) scripts/plot_trim_span.py doc/trim_span.png $(SWEEP_RUNS)
 	$(PYTHON) scripts/plot_model.py bistability doc/bistability.png build/signoff/cts/spec/model/tt_vdd_1.2

@@ -128,13 +128,13 @@ def transfer_curves(bench, code, temps, tag, vdd=None):
     return cts_model.Curves(temps, vb, i1, np.maximum(i1 + net, 1e-15), vp)
 
 
-def capacitance(bench, code, vdd=None, tag="", temp=SOAK_C):
+def capacitance(bench, code, vdd=None, tag="", temp=SOAK_C, step_us=0.1):
     """C of VB with VN riding on it: the source current of a ramp up less that of the ramp down."""
     vdd = bench.vdd if vdd is None else vdd
     top = vdd - VB_MARGIN
     t1, t2, t3 = RAMP_US, RAMP_US + RAMP_HOLD_US, 2 * RAMP_US + RAMP_HOLD_US
     source = f"vforce xdut.vb 0 pwl(0 0 {t1}u {top:.3f} {t2}u {top:.3f} {t3}u 0)"
-    control = (f"save i(vforce) v(xdut.vb)\noption temp={temp}\ntran 0.1u {t3}u\n"
+    control = (f"save i(vforce) v(xdut.vb)\noption temp={temp}\ntran {step_us:g}u {t3}u\n"
                f"wrdata ramp{tag}.txt v(xdut.vb) i(vforce)\nlet ramps = 2\nprint ramps")
     bench.simulate(f"ramp{tag}", {"include": [held(bench, output=True), "code"], "initial": source, **code_params(code)},
                    control, ["ramps"], vdd=vdd)
@@ -188,21 +188,29 @@ def pulse_figures(found):
     return start * 1e6, width * 1e6, abs(found["charge"]) / width
 
 
-def comparator_threshold(bench, temps):
-    """VP at which VCMP crosses half the supply: above it the copies of M2 lose to the sink."""
+def comparator_threshold(bench, temps, whole=False, tag=""):
+    """VP at which VCMP crosses half the supply: above it the copies of M2 lose to the sink. Whole, the
+    deck holds the loop's deck with VP forced, so that a mismatch sample draws as in the curves."""
     half = bench.vdd / 2
-    # a 5 mV sweep finds the crossing, and a 0.2 mV sweep about it reads it
-    control = "save v(xdut.vcmp)\n" + "".join(
-        f"option temp={temp}\ndc vforcep {bench.vdd - 0.8:.3f} {bench.vdd:.3f} 0.005\n"
-        f"meas dc coarse{index} when v(xdut.vcmp)={half} cross=1\n"
-        f"let low = coarse{index} - 0.006\nlet high = coarse{index} + 0.006\n"
-        f"dc vforcep $&low $&high 0.0002\n"
-        f"meas dc vp_th{index} when v(xdut.vcmp)={half} cross=1\n" for index, temp in enumerate(temps))
+    # a 5 mV sweep finds the crossing, and a 0.2 mV sweep about it reads it; the whole deck, ten times
+    # the devices, takes 20 mV, 1 mV and 0.2 mV sweeps
+    stages = [(0.02, 0.025), (0.001, 0.0015), (0.0002, None)] if whole else [(0.005, 0.006), (0.0002, None)]
+    control = "save v(xdut.vcmp)\n"
+    for index, temp in enumerate(temps):
+        control += f"option temp={temp}\nlet low = {bench.vdd - 0.8:.3f}\nlet high = {bench.vdd:.3f}\n"
+        for stage, (step, span) in enumerate(stages):
+            name = f"vp_th{index}" if span is None else f"coarse{index}_{stage}"
+            control += f"dc vforcep $&low $&high {step}\nmeas dc {name} when v(xdut.vcmp)={half} cross=1\n"
+            if span is not None:
+                control += f"let low = {name} - {span}\nlet high = {name} + {span}\n"
     wanted = [f"vp_th{index}" for index in range(len(temps))]
-    readout = bench.folder / "readout.inc"
-    readout.write_text(READOUT)
-    found = bench.simulate("comparator", {"include": [readout, "code"], "initial": "vforcep xdut.vp 0 dc 0",
-                                          **code_params(8)}, control, wanted)
+    if whole:
+        readout = held(bench, output=True)
+    else:
+        readout = bench.folder / "readout.inc"
+        readout.write_text(READOUT)
+    found = bench.simulate(f"comparator{tag}", {"include": [readout, "code"], "initial": "vforcep xdut.vp 0 dc 0",
+                                                **code_params(8)}, control, wanted)
     return np.array([found[name] for name in wanted])
 
 
