@@ -160,14 +160,14 @@ def ramp_capacitance(time, volts, current, top, turns):
     return grid, cap
 
 
-def reset_pulse(bench, vdd=None, tag="", temp=SOAK_C, code=8):
+def reset_pulse(bench, vdd=None, tag="", temp=SOAK_C, code=8, stop_us=12):
     """The RST pulse's start from the CLK edge, its width and its mean current into VB, read at the
     injector's switch during the first pulse after a collapsed start (as benches/phases.sp does)."""
     vdd = bench.vdd if vdd is None else vdd
     half = vdd / 2
     clock = "pulse(0 {vdd} 1u 10n 10n 49.99u 100u)"
     switch = "@n.xdut.xsample.xmt2.nsg13_lv_pmos[ids]"
-    control = (f"save v(xdut.xsample.rstb) v(clk) {switch}\noption temp={temp}\ntran 10n 12u\n"
+    control = (f"save v(xdut.xsample.rstb) v(clk) {switch}\noption temp={temp}\ntran 10n {stop_us}u\n"
                f"meas tran clk_rise when v(clk)={half} rise=1\n"
                f"meas tran rst_fall when v(xdut.xsample.rstb)={half} fall=1\n"
                f"meas tran rst_rise when v(xdut.xsample.rstb)={half} rise=1\n"

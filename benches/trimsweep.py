@@ -42,10 +42,13 @@ ALIVE_A = 3e-9
 EDGE_STEP_C, CARRY_STEP_C = 0.05, 0.006
 
 # C of VB is read at codes 0, 7, 8 and 15, at the expected trip, and again where the trip lands further
-# away. It moves 15% from code 0 to 15 and 0.3% from 69 to 73 C (code 0, tt). A 1 us step gives the
-# model bench's 0.1 us ramp's C to 0.1% at tt, in a fifth of the time.
+# away. It moves 15% from code 0 to 15 and 0.3% from 69 to 73 C (code 0, tt; dev runs of 2026-12-25).
+# A 1 us step gives the model bench's 0.1 us ramp's C to 0.1% at tt, in a fifth of the time.
 RAMP_STEP_US = 1.0
 RAMP_RETRY_C = 8.0
+
+# RST ends 6 us after the start at tt (CLK at 1 us, 2.3 us on, 2.5 us wide), 2.8 us wide at ss_cold
+RESET_STOP_US = 9
 
 # the transistors' search range; only its ends are checked
 TRIP_LOW, TRIP_HIGH = -40, 150
@@ -210,7 +213,7 @@ class Sweep:
 
     def __init__(self, bench):
         self.bench = bench
-        self.reset = model.reset_pulse(bench)
+        self.reset = model.reset_pulse(bench, stop_us=RESET_STOP_US)
         self.rows = {code: {} for code in CODES}
         self.vb = None
         self.thresholds = {}
@@ -239,8 +242,8 @@ class Sweep:
     def threshold(self, temps):
         """The comparator's threshold, read every THRESHOLD_C about each temperature."""
         temps = np.atleast_1d(np.asarray(temps, float))
-        below = {THRESHOLD_C * math.floor(temp / THRESHOLD_C + 1e-9) for temp in temps}
-        needed = below | {temp + THRESHOLD_C for temp in below}
+        needed = {THRESHOLD_C * math.floor(temp / THRESHOLD_C + 1e-9) for temp in temps}
+        needed |= {THRESHOLD_C * math.ceil(temp / THRESHOLD_C - 1e-9) for temp in temps}
         missing = sorted(temp for temp in needed if temp not in self.thresholds)
         if missing:
             self.decks += 1
@@ -339,12 +342,20 @@ def sweep(bench, ends, sample):
     return folds, edges, grid_trips, transistors
 
 
+def ends_only(text):
+    """The parameter ends, as signoff gives it (1, 1.0): True for 1, False for 0 or none."""
+    try:
+        value = float(text or 0)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise SimulationError(f"ends = {text}, not 0 or 1")
+    return value == 1.0
+
+
 def run(bench):
-    ends = os.environ.get("SIGNOFF_ENDS", "0")
-    if ends not in ("0", "1"):
-        raise SimulationError(f"ends = {ends}, not 0 or 1")
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    folds, edges, grid_trips, transistors = sweep(bench, ends == "1", sample)
+    folds, edges, grid_trips, transistors = sweep(bench, ends_only(os.environ.get("SIGNOFF_ENDS")), sample)
     print("\n".join(lines(figures(folds, edges, grid_trips, transistors))))
 
 

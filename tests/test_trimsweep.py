@@ -1,5 +1,6 @@
 import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -8,7 +9,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import cts_model  # noqa: E402
+import plot_trim_span  # noqa: E402
 import trimsweep  # noqa: E402
 from macro import SimulationError  # noqa: E402
 
@@ -198,6 +201,44 @@ class Lines(unittest.TestCase):
                     ("low_code_c", 71.0, ""), ("low_code_c", 71.0, "model = 72")):
             with self.assertRaises(SimulationError):
                 trimsweep.lines([row])
+
+
+class Ends(unittest.TestCase):
+    def test_known(self):
+        for text, expected in (("1", True), ("1.0", True), ("0", False), ("0.0", False), (None, False), ("", False)):
+            self.assertIs(trimsweep.ends_only(text), expected)
+
+    def test_garbled_fails(self):
+        for text in ("2", "-1", "yes", "0.5"):
+            with self.assertRaises(SimulationError):
+                trimsweep.ends_only(text)
+
+
+class PlotLog(unittest.TestCase):
+    def read(self, text, sample):
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "command.log"
+            log.write_text(text)
+            return plot_trim_span.read_sweep(log, sample)
+
+    def sample_log(self):
+        rows = [(f"fold_code{code}_c", 50.0 + code, "DC fold, model") for code in trimsweep.CHECKED]
+        rows += [(f"model_code{code}_c", 80.0 + code, "model") for code in trimsweep.CHECKED]
+        return "\n".join(trimsweep.lines(rows) + ["runs = 20"]) + "\n"
+
+    def test_reads_the_bench_lines(self):
+        found = self.read(self.sample_log(), sample=True)
+        self.assertEqual(found["model"], {0: 80.0, 7: 87.0, 8: 88.0, 15: 95.0})
+        self.assertEqual(found["fold"][15], 65.0)
+        self.assertEqual(found["transistor"], {})
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            self.read(self.sample_log(), sample=False)
+        with self.assertRaises(ValueError):
+            self.read(self.sample_log().replace("model_code7_c = 87.000", "model_code7_c = failed"), sample=True)
+        with self.assertRaises(ValueError):
+            self.read(self.sample_log().replace("model_code8_c", "model_codes8_c"), sample=True)
 
 
 if __name__ == "__main__":
