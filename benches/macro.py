@@ -57,7 +57,7 @@ FOLD_LOW, FOLD_STEP_C = 30.0, 0.1
 TRIP_LOW, TRIP_HIGH = 50, 110
 
 # The DC guess holds the macro in its settle phase with this kick into VB, which leaves only point A,
-# and sweeps it to zero, as benches/trimsweep.sp does (doc/notes/trimsweep-bistable.md).
+# and sweeps it to zero, as the trim sweep's DC deck did (doc/notes/trimsweep-bistable.md).
 KICK = "ikick vdd xdut.vb dc 0"
 
 
@@ -311,7 +311,7 @@ class Bench:
         return found
 
     def dc_fold(self, code, vdd=None, tag=""):
-        """The DC fold of a code, where the loop loses point A, by the trim sweep's method: a kick into
+        """The DC fold of a code, where the loop loses point A, by the old trim sweep's method: a kick into
         VB swept to zero, which leaves only point A, and bisection to FOLD_STEP_C. The comparator's
         input is held at half the supply (a bench fixture), and the loop counts as collapsed when its
         copies carry less than COLLAPSED_FACTOR times their current at HOTTEST_C, where it has
