@@ -270,14 +270,15 @@ class Sweep:
     def fold(self, code, near):
         """The DC fold, bracketed by two lattice points: point A at the lower, the collapsed loop
         alone at the upper."""
-        low = lattice_floor(near)
-        while LOWEST_C <= low < HIGHEST_C:
+        low, tried = lattice_floor(near), set()
+        while LOWEST_C <= low < HIGHEST_C and low not in tried:
+            tried.add(low)
             curves = self.curves(code, [low, low + LATTICE_C])
             side = fold_side(*(cts_model.stable_points(curves, temp)[1] for temp in (low, low + LATTICE_C)))
             if side == 0:
                 return cts_model.dc_fold(curves)
             low += side * LATTICE_C
-        raise SimulationError(f"code {code} has no DC fold from {LOWEST_C} to {HIGHEST_C} C")
+        raise SimulationError(f"code {code}: no DC fold found from {LOWEST_C} to {HIGHEST_C} C")
 
     def reads_hot(self, curves, period, temps):
         temps = np.atleast_1d(np.asarray(temps, float))
