@@ -209,7 +209,8 @@ class Sweep:
     """The model, fitted on windows of each code's curves. In a sample every deck holds the same
     instances in the same order (model.held: clock buffer, bias, core, sample, readout, then the
     code buffers) under the one header and seed, so each draws the same mismatch for the core; the
-    comparator is read on that deck too, with VP forced, and not on the readout alone."""
+    comparator is read on that deck too, with VP forced, and not on the readout alone. (The core's
+    delvto read alike in the curves, comparator and macro trip decks, seed 3 at tt, 2026-12-25.)"""
 
     def __init__(self, bench):
         self.bench = bench
