@@ -25,9 +25,11 @@ CHECKED = (0, 7, 8, 15)
 ENDS = (0, 15)
 CARRY = (7, 8)
 
-# The curves lie on the model bench's 5 C lattice, only about each code's fold and trip: a window
-# grows one lattice point at a time until it brackets them, within LOWEST_C to HIGHEST_C.
-LATTICE_C = model.CURVE_STEP_C
+# The curves lie on a 2.5 C lattice, only about each code's fold and trip: a window grows one
+# lattice point at a time until it brackets them, within LOWEST_C to HIGHEST_C. On the model bench's
+# 5 C grid the interpolation between grid points moved one code's edge by 0.7 C at ss_cold (code 6,
+# 89.9 C against 89.2 C on 2.5 C and on 1.25 C lattices; dev run of 2026-12-25).
+LATTICE_C = 2.5
 LOWEST_C, HIGHEST_C = -40.0, 150.0
 # first guesses, for the first code; later codes are guessed from those done
 FOLD_GUESS_C, OFFSET_GUESS_C, STEP_GUESS_C = 40.0, 28.0, 2.0
@@ -287,13 +289,13 @@ class Sweep:
         return hot
 
     def trip(self, code, near, period):
-        """The model's trip on the 1 C grid, on curves from a lattice point that reads cool to one
-        above the trip; returns it and those curves."""
+        """The model's trip on the 1 C grid, on curves from a lattice point below a whole degree
+        that reads cool to one above the trip; returns it and those curves."""
         low = lattice_floor(near)
         high = low + LATTICE_C
         while LOWEST_C <= low and high <= HIGHEST_C:
             curves = self.curves(code, lattice(low, high))
-            temps = [float(temp) for temp in np.arange(low, high + 0.5, 1.0)]
+            temps = [float(temp) for temp in range(math.ceil(low), math.floor(high) + 1)]
             hot = self.reads_hot(curves, period, temps)
             if hot[0]:
                 low -= LATTICE_C
