@@ -46,10 +46,11 @@ def critical_temperature_c(k, vth0, eta, kappa, multiplier):
     return vth0 / (2 * eta * BOLTZMANN_Q * (1 - math.log(x)) + kappa) - KELVIN
 
 
-# Effective Eq. 10 parameters of the typical chip: they put codes 0, 8 and 15 within 2 C of the
-# trim sweep's folds at tt (57.3, 74.0 and 88.5 C, the CI run of 4afa13f). They only shape the
-# chips that test the trim logic; the model bench takes its own from block simulations.
-TYPICAL = {"vth0": 0.3930, "eta": 1.3, "kappa": 5.0e-4, "multiplier": 0.0151}
+# Effective Eq. 10 parameters of the typical chip: they put codes 0, 8 and 15 within 0.5 C of the
+# model bench's reset-and-sample trips at tt (66, 79 and 92 C, dev run of 2026-12-25 on the guarded
+# core). The guarded core's K spans only ln 1.45, so the fit takes a high eta; the figures only shape
+# the chips that test the trim logic, and the model bench takes its own from block simulations.
+TYPICAL = {"vth0": 0.225, "eta": 1.75, "kappa": 5.0e-4, "multiplier": 0.0864}
 
 
 def chip_trips(rng, vth0_sigma=0.012, unit_sigma=0.05, **overrides):
