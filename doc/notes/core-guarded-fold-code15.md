@@ -4,4 +4,4 @@
 
 **Cause.** The sizes and the bench, not the layout. The same deck (benches/core_fold.sp) on the schematic gives 72.3, 76.2 and 67.5 C, so the extraction moves the fold by 0.1 C at most. The bench reads the DC fold, and the guarded core with 27 M6 units trips 24 to 29 C above its DC folds, as foreseen in doc/notes/core-guarded-array-plan.md (Lowering the window).
 
-**Fix.** None in the layout. The row waits for the bench to read the reset-and-sample trip of code 15, or for a core with a smaller fold offset. layout/cts_core.py places whatever scripts/gen_core.py types out, so a resized core needs no change to the script.
+**Fix.** None in the layout. The row stays a DC fold, so it needed a core with a smaller fold offset and its window lifted: the sixth sizing round's core (doc/notes/sizing-6-fold-offset.md) folds at code 15 at 86.3, 87.5 and 87.1 C on the extraction (`signoff run signoff/cts_core.toml`, 2026-12-25), and the row is met. layout/cts_core.py placed the resized core with no change but one, a fingered M6 device drawn as one K unit a finger.

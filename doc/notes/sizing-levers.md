@@ -2,7 +2,7 @@
 
 A handful of sizes place the core's trip window. We judge each by what it does to the window's level (the trip of code 8 at tt), the corner spread (ss minus ff at a code), the fold offset and the loop current (at tt and 27 C, code 8). The fold offset is how far the reset-and-sample trip lies above the DC fold. It grows with the capacitance on VB, VN and VP over the loop current near the fold (doc/notes/core-collapse-offset.md), and in this core that capacitance is mostly gate area.
 
-The evidence comes from five sizing rounds, all run on 2026-12-25:
+The evidence comes from six sizing rounds, all run on 2026-12-25:
 
 | Round | Note | What it sized |
 |---|---|---|
@@ -11,6 +11,7 @@ The evidence comes from five sizing rounds, all run on 2026-12-25:
 | 3 | doc/notes/sizing-3-own-fold.md | the loop's own fold with quiet switches, M7 of 0.3u |
 | 4 | doc/notes/sizing-4-switch-leakage.md | setting A, and the leakage of lv switches at ff |
 | 5 | doc/notes/sizing-5-setting-c.md | the spread cancelled by M7's width, setting C |
+| 6 | doc/notes/sizing-6-fold-offset.md | the guarded core's capacitance cut until the fold offset fits, and the window lifted back |
 
 Rounds 1 and 2 moved a fold that the array switches' leakage into VN makes (doc/notes/core-switch-leakage.md), while rounds 3 to 5 moved the loop's own fold with the switches kept quiet. A lever can act differently on the two, and M7's length does.
 
@@ -29,9 +30,11 @@ Rounds 1 and 2 moved a fold that the array switches' leakage into VN makes (doc/
 
 The level on the own fold is set by M3's W/L, by K and by M7's series count, and M7's width then trims the spread to near zero. On the leakage fold of rounds 1 and 2 every lever that lifted the window lifted ff by only about two thirds of tt, which is why those rounds could not place the window. Rounds 3 and 4 ran their quiet switches, 0.15u/10u, at the scan's corner, and round 5 found that such a switch injects gate current into VN, most at ff.
 
+The sixth round measured the fold offset against these levers on the guarded core (doc/notes/sizing-6-fold-offset.md). The offset follows the square of the capacitance that VB carries, about 5.5 C per pF squared at tt. Array units of three devices in place of sixteen, two readout copies in place of seven and single unit devices cut that capacitance from 2.26 to about 1.1 pF and the offset from 24 to 31 C to 5 to 6 C. More M7 strings raised the current but also the offset, since M7's gate sits on VB in strong inversion. A shorter mirror takes another 1 to 2 C off at the cost of its matching. Scaling the betas of M3, M5, M6 and M7 together moves the current and keeps the fold's shape, which is how the chosen core meets the power row.
+
 ## Threshold shift against unit length
 
-Single lv NMOS of width 0.5u at 85 C, read as VGS at 100 nA times W/L with VDS 0.6 V (ngspice, kit models at mos_ss and mos_ff, 2026-12-25). The same run gives, at tt, the figures of the last column. In mV:
+Single lv NMOS of width 0.5u at 85 C, read as VGS at 100 nA times W/L with VDS 0.6 V (ngspice, kit models at mos_ss and mos_ff, 2026-12-25). The last column is that VGS itself at tt. In mV:
 
 | Length | ss - ff | tt |
 |---|---|---|
