@@ -20,10 +20,11 @@ rc2 code2 vcode 1k
 rc3 code3 vcode 1k
 vcode vcode 0 {vdd}
 
-* cts_output's two loop copies on VP; the collapse test reads the first, a device of this deck,
+* cts_output's three loop copies on VP; the collapse test reads the first, a device of this deck,
 * since the extracted core's devices are renumbered
 xload0 0 vp vdda vdda sg13_lv_pmos w=1u l=16u
 xload1 0 vp vdda vdda sg13_lv_pmos w=1u l=16u
+xload2 0 vp vdda vdda sg13_lv_pmos w=1u l=16u
 
 * the kick, a test fixture
 ikick vdda vb dc 0

@@ -30,10 +30,12 @@ TIMESTEP = re.compile(r"Timestep too small")
 # another integration method or a shorter largest step (doc/notes/sample-trip-timestep.md). The
 # first entry is the configuration's own options; a deck that fails on every entry fails the bench.
 # Gear with maxord=1 is not used: it passed where the others stopped, but took 26 minutes.
-# The last retry lowers gmin: at tt a reset from the collapsed loop stopped on VDDA with every other
-# option, and ran with gmin at 1e-14 (doc/notes/sample-reset-timestep.md).
+# The later retries lower gmin or tighten the truncation error: on the guarded core a transient
+# sometimes stops on VDDA at a clock edge with every other option, and any one of these has carried
+# it through (doc/notes/sample-reset-timestep.md, doc/notes/core-follower-tail-timestep.md).
 RETRY_OPTIONS = [("", 1.0), (".option method=gear", 1.0), ("", 0.7), (".option method=gear", 0.7),
-                 (".option method=gear gmin=1e-14", 0.7)]
+                 (".option method=gear gmin=1e-14", 0.7), (".option trtol=1", 1.0),
+                 (".option method=gear trtol=1", 1.0)]
 
 COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")

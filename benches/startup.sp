@@ -28,11 +28,8 @@ xn8 d8 d8 0 0 sg13_lv_nmos w=1u l=1u
 xn9 d9 d9 0 0 sg13_lv_nmos w=1u l=1u
 xn10 d10 d10 0 0 sg13_lv_nmos w=1u l=1u
 xn11 d11 d11 0 0 sg13_lv_nmos w=1u l=1u
-* cts_core's follower tail, a quarter unit of four in series
-xlt1 t1 pbias vdda vdda sg13_lv_pmos w=1u l=4u
-xlt2 t2 pbias t1 vdda sg13_lv_pmos w=1u l=4u
-xlt3 t3 pbias t2 vdda sg13_lv_pmos w=1u l=4u
-xlt4 dt pbias t3 vdda sg13_lv_pmos w=1u l=4u
+* cts_core's follower tail, a quarter unit
+xlt dt pbias vdda vdda sg13_lv_pmos w=1u l=16u
 xnt dt dt 0 0 sg13_lv_nmos w=1u l=1u
 * 12th unit, measured
 xu du pbias vdda vdda sg13_lv_pmos w=1u l=4u

@@ -1,6 +1,6 @@
 * cts_output: estimated wire loads, about 0.15 fF a micron of Metal1/2
 cw_vp VP VSS 6f          ; from the core's mirror, about 40 um
-cw_cmp cmp VSS 1f        ; local, two copies and the sink
+cw_cmp cmp VSS 1f        ; local, three copies and the sink
 cw_nsk nsk VSS 2f        ; diode, sink and starve gates
 cw_vcmp VCMP VSS 5f      ; to the sample switch, about 30 um
 cw_vhold VHOLD VSS 2f    ; hold capacitor to the inverter input

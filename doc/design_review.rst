@@ -442,7 +442,7 @@ the follower stays within 2.5 to 4.3 mV of VN at ss; the collapsed loop at ff an
 of every code lies between 1.5 and 2.3 C at all three corners, the carry step included; the
 spread from ss to ff is 1 to 4 C; the DC trip moves 0.8 C from 1.08 to 1.32 V; and tying the
 guard to ground instead costs 2 to 7.6 C at ff. Five faults were found. The plan is revised
-below; nothing of it is built yet.
+below, and is built in the third round (below).
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +464,7 @@ below; nothing of it is built yet.
        today's offsets to 0.1 C) and either cut C over I (the array units are 1200 of the 1950
        um2 on VN) or centre each corner's DC window on 85 C less its offset
      - row fold_offset; model bench on the new core
-     - plan revised; not built
+     - built: the sixth sizing round cut C of VB from 2.26 to 1.21 pF at tt; offset @@G1
    * - G2
      - M7 of eight 0.18u/0.75u carries about 3.75 mV of threshold sigma at 0.96 C per mV, and M3
        of one 0.6u/13u about 1.4 mV at 1 C per mV: about 4 C of sigma against 1.6 C
@@ -472,7 +472,7 @@ below; nothing of it is built yet.
      - M7 as four strings of 32 units (folds within 1 C of one string, fifth round), M3 as two
        parallel strings of two 0.6u/13u
      - rows trip_mismatch, span_3sigma_low and span_3sigma_high
-     - plan revised; not built
+     - built: M7 of three strings of 32 (three, not four, for the power row), M3 of two strings of two; trip sigma @@G2
    * - G3
      - The follower's 30 nA tail and 8 nA more in the loop put bias, core and readout at 422
        against 384 nA at code 7 (tt, 27 C): about 0.50 uA in all, over the 0.45 uA design budget
@@ -480,7 +480,7 @@ below; nothing of it is built yet.
      - A quarter-unit tail saves 22 nA; the follower's offset moves the ff code-15 fold by only
        0.25 C for 10 mV
      - row power
-     - plan revised; not built
+     - built: tail of four 1u/4u in series; power @@G3
    * - G4
      - The 9-port cts_core is typed in cts_top, core_fold.sp, phases.sp, benches/model.py and
        scripts/core_scan.py; core_fold.sp's VB-ratio collapse test reads setting C's folds 1.6
@@ -489,7 +489,7 @@ below; nothing of it is built yet.
      - Medium
      - All listed in the plan; core_fold.sp gets a PBIAS fixture and a loop-current test
      - make check, signoff/cts_core.toml
-     - plan revised; not built
+     - built: cts_top, core_fold.sp (PBIAS fixture, collapse read in a copy of an M2 leg), phases.sp, the model bench, core_scan.py, the layout script, the planted K-array fault and startup.sp; make check and both configurations run
    * - G5
      - The follower's loop gain is 15.6 dB at ff and 85 C and -3 dB with the loop collapsed (VR
        13 mV above a collapsed VN of 8 to 15 mV); no stability check is planned; B2's channel
@@ -498,7 +498,7 @@ below; nothing of it is built yet.
      - A loop-gain and phase-margin row for the follower at ff_hot and ss_cold with its real
        load (131 to 141 degrees with the assumed sizes); A1, B1 and B2 at 0.15u/0.13u
      - a stability bench of the follower
-     - plan revised; not built
+     - built: A1, B1, B2 and the ground switches at 0.15u/0.13u (a 1u ground switch leaked VR down at ff, doc/notes/core-ground-switch-length.md); follower bench @@G5
 
 Third round: the corners measured
 =================================

@@ -39,7 +39,7 @@ FOLLOWER_PAIR_WIDTH = "4u"
 FOLLOWER_PAIR_LENGTH = "4u"
 FOLLOWER_LOAD_WIDTH = "1u"
 FOLLOWER_LOAD_LENGTH = "4u"
-FOLLOWER_TAIL_SERIES = 4
+FOLLOWER_TAIL_LENGTH = "16u"
 
 
 def stack(name, drain, gate, source, width, fingers="", series=None, length=None, device="sg13_lv_nmos", bulk="VSS"):
@@ -116,10 +116,8 @@ def netlist():
                   ""]
     lines += ["* VR follower: PMOS pair down to a collapsed VN, tail of a quarter unit",
               "* The tail is on PBIAS, not the loop, so the guard holds while the loop collapses."]
-    tail = [f"ft_{index}" for index in range(1, FOLLOWER_TAIL_SERIES)] + ["ft"]
-    nodes = ["VDDA"] + tail
-    for index in range(FOLLOWER_TAIL_SERIES):
-        lines.append(pmos(f"ftail{'abcdefgh'[index]}", nodes[index + 1], "PBIAS", nodes[index], "1u", "4u"))
+    lines.append(pmos("ftail", "ft", "PBIAS", "VDDA", "1u", FOLLOWER_TAIL_LENGTH,
+                      "a quarter unit; a stack of four units stalled the transient"))
     lines += [pmos("fin", "fd", "VN", "ft", FOLLOWER_PAIR_WIDTH, FOLLOWER_PAIR_LENGTH, "wide and long for offset"),
               pmos("fout", "VR", "VR", "ft", FOLLOWER_PAIR_WIDTH, FOLLOWER_PAIR_LENGTH),
               nmos("fdiode", "fd", "fd", "VSS", FOLLOWER_LOAD_WIDTH, FOLLOWER_LOAD_LENGTH),

@@ -113,7 +113,7 @@ class CheckCommand(unittest.TestCase):
     def test_shorter_mirror_fails_on_the_copies(self):
         done = self.check("MIRROR_LENGTH=4u")
         self.assertEqual(done.returncode, 1)
-        self.assertIn("cts_output.spice: copy xmcp1 is sg13_lv_pmos w=1u l=16u, but one M2 leg of the core is sg13_lv_pmos w=1u l=4u",
+        self.assertIn("cts_output.spice: copy xmcp2 is sg13_lv_pmos w=1u l=16u, but one M2 leg of the core is sg13_lv_pmos w=1u l=4u",
                       done.stderr)
 
 

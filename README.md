@@ -1,6 +1,6 @@
 # Over-temperature trip macro (IHP SG13G2)
 
-An over-temperature trip macro for a general-purpose microcontroller on IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C. It raises the digital HOT flag when the die passes 85 C, and a 4-bit code trimmed at an 85 C soak sets where. The core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop collapses. Every 100 us a short reset pulse lifts the loop, a comparator reads the loop current through copies of the mirror on VP against a sink from the bias reference, and its output is sampled onto a cap_cmim hold capacitor that drives a current-limited inverter and a kit inverter. The trim logic (SystemVerilog) runs the successive-approximation search and drives the HOT pin. doc/datasheet.md gives the pins, the main characteristics and the trim procedure.
+An over-temperature trip macro for a general-purpose microcontroller on IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C. It raises the digital HOT flag when the die passes 85 C, and a 4-bit code trimmed at an 85 C soak sets where. The core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop collapses. The code switches a binary array of M5 units by group through T switches whose middle nodes follow VN, driven by a follower on the bias line, so that no switch leaks from VN. Every 100 us a short reset pulse lifts the loop, a comparator reads the loop current through two copies of a mirror leg on VP against a sink from the bias reference, and its output is sampled onto a cap_cmim hold capacitor that drives a current-limited inverter and a kit inverter. The trim logic (SystemVerilog) runs the successive-approximation search and drives the HOT pin. doc/datasheet.md gives the pins, the main characteristics and the trim procedure.
 
 ```
  VDDA ---+-----------------+--------------------------------+---------------- VDD
@@ -9,12 +9,13 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
   | cts_bias    |-------->| cts_sample    |  VHOLD   | cts_output       |       |
   | self-       |    +--->| SMP, RST pulse|--------->| CL inv, inv_1    |--+    |
   | cascode nA  |    |    | injection, Ch |<---------| current readout  |  |    |
-  | reference   |----+    +-------+-------+   VCMP   | copies of M2     |  |HOTR
-  +-------------+  PBIAS          | reset into VB    +-------+----------+  |    |
-                          +-------v-------------------------+--+ VP  +-----v----+-----+
-                          | cts_core: loop M1..M7, K array     |     | cts_trim        |--> HOT
-                          +---------------^--------------------+     | search, code reg|--> BUSY, DONE
-                                          +---- CODE[3:0] -----------+-----------------+
+  | reference   |----+    +-------+-------+   VCMP   | two copies of M2 |  |HOTR
+  +------+------+  PBIAS          | reset into VB    +-------+----------+  |    |
+         |                +-------v-------------------------+--+ VP  +-----v----+-----+
+         +--------------->| cts_core: loop M1..M7, K array,    |     | cts_trim        |--> HOT
+           PBIAS (VR      | guarded T switches, VR follower    |     | search, code reg|--> BUSY, DONE
+           follower tail) +---------------^--------------------+     +--------+--------+
+                                          +---- CODE[3:0] --------------------+
   CLK (10 kHz) ---> cts_sample and cts_trim     rst_n, trim_start, code_load, code_in[3:0] ---> cts_trim
 ```
 
@@ -90,10 +91,10 @@ The tools used are ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for 
 | cells/ | One subcircuit a block: cts_core (typed out by scripts/gen_core.py, which `make check` compares), cts_bias, cts_sample, cts_output, and cts_top that wires them |
 | rtl/ | cts_trim.sv and its testbenches (rtl/tb): the behavioural-chip bench of `make logic-test`, the bench around model chips and the reset test |
 | model/ | cts_model.py, the real-number model: the loop's transfer curves, points A and B, VB through reset, settle and sample, and the trim rule |
-| benches/ | ngspice decks (trimsweep, floor, startup, phases, core_fold, cosim smoke), benches/macro.py, the command bench for every run that needs a trimmed code, benches/model.py (the model fitted from block simulations, its trip against the transistors', and the reset's margin), benches/logic.py (the logic in Icarus around model chips, and the reset test), and benches/crossings/ |
+| benches/ | ngspice decks (floor, startup, phases, core_fold, cosim smoke), benches/macro.py, the command bench for every run that needs a trimmed code, benches/model.py (the model fitted from block simulations, its trip against the transistors', the clock period's effect and the reset's margin), benches/trimsweep.py (every code's DC fold and the model's reset-and-sample trip, with the transistors' at codes 0, 7, 8 and 15), benches/follower.py (the VR follower's loop gain, phase margin and start-up), benches/logic.py (the logic in Icarus around model chips, and the reset test), and benches/crossings/ |
 | flow/ | run.py, the script that takes cts_trim through the stock OpenROAD flow and prints its violations and slack, with its configuration and constraints |
 | layout/ | cts_core.py, the klayout.db script that draws the core from its netlist with the kit's PCells, png.py for its picture, and the planted layout fault |
 | signoff/ | cts.toml, the locked cts.limits.toml, cts_core.toml for the drawn core, and the pending list |
-| scripts/ | gen_core.py (types out the core), core_scan.py (core-only fold and transfer scans), layout_rules.py (LU.b and wide-line spacing on a GDS), bench_cost.py, plot_trim_span.py and plot_model.py (the datasheet's plots), setup.sh |
-| doc/ | datasheet.md, design_review.rst, its plots (trim_span.png, bistability.png, period.png, trim_yield.png, cts_core_layout.png), and doc/notes/: one note for each design failure with its cause and fix, sizing-1-first-cut.md to sizing-5-setting-c.md and sizing-levers.md with the trip at every code and the settings tried, and model-yield.md with the yield record |
+| scripts/ | gen_core.py (types out the core), core_scan.py (core-only fold and transfer scans), cap_breakdown.py (the capacitance of VB near the fold by node and device group), layout_rules.py (LU.b and wide-line spacing on a GDS), bench_cost.py, plot_trim_span.py and plot_model.py (the datasheet's plots), setup.sh |
+| doc/ | datasheet.md, design_review.rst, its plots (trim_span.png, bistability.png, period.png, trim_yield.png, cts_core_layout.png), and doc/notes/: one note for each design failure with its cause and fix, sizing-1-first-cut.md to sizing-6-fold-offset.md and sizing-levers.md with the settings tried in each sizing round, and model-yield.md with the yield record |
 | tests/ | Tests of the benches' measurement code and the model, of the layout-rule script (cases drawn by tests/cases/layout_rule_cases.py), of the readout-copy check (cases in tests/cases/readout_copy_cases.py) and of the logic bench (typed chips in tests/cases/logic_chips.py), and tests/faults/ with the planted circuit and logic faults |

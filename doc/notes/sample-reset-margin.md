@@ -5,3 +5,5 @@
 **Cause.** The injector was sized at ss, 1.08 V and 76 C, for code 3 of an earlier core (0.48 pC lifted VN from 0 V to point A). At ff_hot the trimmed code is 15, its point A sits highest, and the lift takes 0.48 pC with VB counted too, while the pulse is shortest there (2.0 us against 2.8 us at ss_cold). Read at the lift's own temperature (60 C at ff_hot) the reset carries 4% less than at 85 C.
 
 **Fix.** The injector went to 17 units: 2.43, 2.48 and 2.07 with both charges read at the lift's temperature (CI run of 2fffed4). The planted fault reset_injector_half (8.5 units) reads 1.09.
+
+**Later, on the guarded core.** The guarded core carries about 1.2 pF on VB against 2.8 pF, so the 17-unit injector lifted VB close to VDDA at the end of RST (doc/notes/core-follower-tail-timestep.md). At 12 units the reset carries 0.817 pC at 1.08 V against a lift of 0.387 pC at tt, code 12 and 78 C: a margin of 2.11 (`signoff sim signoff/cts.toml lift --corner tt --samples 0`, 2026-12-25).
