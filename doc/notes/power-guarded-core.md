@@ -6,4 +6,6 @@
 
 **Fix.** The fold condition holds ratios of the betas of M3, M5 and M7 (sizing round 5, What sets the spread), so scaling all of them, with M6, by three quarters keeps the fold's shape at three quarters of the current: three M7 strings in place of four, units of 0.5u/13.3u in place of 10u and M3 of 17.3u in place of 13u. The longer units' lower threshold dropped the window by about 9 C, and 150 M6 units in place of 118 lifted it back. The chosen core (K1) draws 0.551 uA at tt and 27 C with its trimmed code 11: 417 nA in the core, 72 nA in the bias, 38 nA in the output and 23 nA in the sample block (`signoff sim signoff/cts.toml power --corner tt --samples 0`, 2026-12-25). Its loop carries 93 to 95 nA a branch at 70 C at every corner (loopfloor bench), against the row's 20 nA.
 
-That meets the row but is 11 nA over the design's own budget of 0.54 uA (architecture, Budgets). A core with 140 M6 units (L1) trims to code 12 at every corner with the same offset, but its code-15 DC fold came to 85.3 to 85.6 C in the model against the 85 C of the drawn core's row fold_code15, so K1 was kept. The reset injector, sized for the first cut's 0.48 pC lift, now delivers 1.03 pC against a lift of 0.28 pC at ff_hot and 1.08 V (reset_margin 3.66); the reset phase, 4.5 pC of VDDA charge a period (45 nA on average), is the next place to look for those 11 nA.
+With the readout of two copies against a sixth of a unit, K1 drew 0.551 uA. The bias floor then asked for the sink of 3/5 of a unit back, against three copies (the comparator sink may not run below 20 nA at 105 C), and the output went from 38 to 61 nA; the reset injector went from 17 to 12 units (doc/notes/core-follower-tail-timestep.md). The macro then draws 0.580 uA at tt and 27 C with its trimmed code 12: 427 nA in the core, 72 nA in the bias, 61 nA in the output and 21 nA in the sample block (`signoff sim signoff/cts.toml power --corner tt --samples 0`, 2026-12-25; the CI run named in the README gives the figure of record).
+
+That meets the row, 3% under its 0.6 uA, but is 40 nA over the design's own budget of 0.54 uA (architecture, Budgets). A core with 140 M6 units (L1) trims to code 12 at every corner with the same offset and about 4% less loop current, but its code-15 DC fold came to 85.3 to 85.6 C in the model against the 85 C of the drawn core's row fold_code15, and it would take the highest code's trip further from span_3sigma_high, so K1 was kept. The loop's current at 27 C is the lever left: it is set by how far 27 C lies below a fold at 78 C, and a fold offset within budget needs that current near the fold.

@@ -59,4 +59,4 @@ What the table shows:
 
 I1 met the offset with room to spare but drew 0.610 uA at tt and 27 C (power bench, trimmed code 10), over the row's 0.6 uA (doc/notes/power-guarded-core.md). Scaling the betas of M3, M5, M6 and M7 together keeps the fold's ratios, so J1 and J2 kept the window's shape at three quarters and two thirds of the current, with the window lower by the longer units' lower threshold. K then lifted it back.
 
-K1 is the core: single 0.5u/13.3u units, 11 base units, array units of three, 150 M6 units, the 16u mirror with two readout copies, M7 as three strings of 32 0.18u/0.75u, M3 as two strings of two 0.6u/17.3u, and 0.13u ground switches, 353 devices. Its model offset is 6 to 7 C at every corner, within the 10 C budget, the search puts code 11 at all three corners, and the code-0 spread is 1.6 C. J2's shape needed more M6 units for the same lift and gave a larger offset (K2).
+K1 is the core: single 0.5u/13.3u units, 11 base units, array units of three, 150 M6 units (typed as 15 devices of ten fingers, the same current in fewer devices), the 16u mirror, M7 as three strings of 32 0.18u/0.75u, M3 as two strings of two 0.6u/17.3u, and 0.13u ground switches, 353 devices. Its model offset is 6 to 7 C at every corner, within the 10 C budget, the search puts code 11 at all three corners, and the code-0 spread is 1.6 C. J2's shape needed more M6 units for the same lift and gave a larger offset (K2). The readout then went to three copies against 3/5 of a unit, since the sixth-unit sink ran under the bias floor (doc/notes/output-sink-floor.md), and the reset injector to 12 units (doc/notes/core-follower-tail-timestep.md); the trip bench's offsets on the final core are in the README.

@@ -1,0 +1,7 @@
+# Comparator sink under the bias floor
+
+**Failure.** The sixth sizing round cut cts_output's loop copies from seven to two, to take their gate off VP, and scaled the sink with them to a sixth of a unit. The first CI-style run of the guarded core (`signoff run signoff/cts.toml` on a clean clone of 3a5b10d, 2026-12-25) then lost bias_floor at every corner: floor.sp still read three sink devices that were gone, and the one left carried about 5 nA, while the specification asks that no branch of the output stage run below 20 nA at 105 C.
+
+**Cause.** The sink is a branch of the output stage, so the floor binds it as it binds the bias legs. The readout's ratio alone had been kept in view.
+
+**Fix.** The sink is 3/5 of a unit again, three devices against a diode of five, and three copies of an M2 leg read the loop against it. Three copies put 48 um2 of gate on VP, against 32 um2 for two and 112 um2 for seven. The floor bench reads 27.38 nA at tt and 23.02 nA at ss_cold at 105 C (`signoff sim signoff/cts.toml floor --corner C --samples 0`, 2026-12-25), and the readout's margins are in the CI run named in the README.
