@@ -214,7 +214,7 @@ def fold_control(legs):
 def ac_control(temp, legs, tag, held):
     """An op, then Tian's two AC runs written to ac_TAG.txt."""
     return (f"option temp={temp}\nop\nlet vb_op = v(vb)\nlet vn_op = v(vn)\nlet vr_op = v(vr)\n"
-            f"let loop_op = {leg_sum(legs)}\nlet tail_op = abs(@n.xcore.xftaild.nsg13_lv_pmos[ids])\n"
+            f"let loop_op = {leg_sum(legs)}\nlet tail_op = abs(@n.xcore.xftail.nsg13_lv_pmos[ids])\n"
             f"let hold_op = {'abs(i(vhold))' if held else '0'}\nprint vb_op vn_op vr_op loop_op tail_op hold_op\n"
             f"alter @vprobe[acmag]=1\nac dec {AC_POINTS} {AC_START_HZ} {AC_STOP_HZ:g}\n"
             "alter @vprobe[acmag]=0\nalter @iprobe[acmag]=1\n"

@@ -296,7 +296,14 @@ class Sweep:
         while LOWEST_C <= low and high <= HIGHEST_C:
             curves = self.curves(code, lattice(low, high))
             temps = [float(temp) for temp in range(math.ceil(low), math.floor(high) + 1)]
-            hot = self.reads_hot(curves, period, temps)
+            try:
+                hot = self.reads_hot(curves, period, temps)
+            except ValueError as error:
+                # the window's top still holds point A, so it cannot name the collapsed state
+                if "not one collapsed state" not in str(error):
+                    raise
+                high += LATTICE_C
+                continue
             if hot[0]:
                 low -= LATTICE_C
                 continue

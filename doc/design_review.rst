@@ -464,7 +464,7 @@ below, and is built in the third round (below).
        today's offsets to 0.1 C) and either cut C over I (the array units are 1200 of the 1950
        um2 on VN) or centre each corner's DC window on 85 C less its offset
      - row fold_offset; model bench on the new core
-     - built: the sixth sizing round cut C of VB from 2.26 to 1.21 pF at tt; offset @@G1
+     - built: the sixth sizing round cut C of VB from 2.26 to 1.21 pF at tt; offset 4.39 to 4.98 C (CI run of dbc0f51)
    * - G2
      - M7 of eight 0.18u/0.75u carries about 3.75 mV of threshold sigma at 0.96 C per mV, and M3
        of one 0.6u/13u about 1.4 mV at 1 C per mV: about 4 C of sigma against 1.6 C
@@ -472,7 +472,7 @@ below, and is built in the third round (below).
      - M7 as four strings of 32 units (folds within 1 C of one string, fifth round), M3 as two
        parallel strings of two 0.6u/13u
      - rows trip_mismatch, span_3sigma_low and span_3sigma_high
-     - built: M7 of three strings of 32 (three, not four, for the power row), M3 of two strings of two; trip sigma @@G2
+     - built: M7 of three strings of 32 (three, not four, for the power row), M3 of two strings of two; trip sigma 2.66 C at the middle code, 8 samples at tt (CI run of dbc0f51)
    * - G3
      - The follower's 30 nA tail and 8 nA more in the loop put bias, core and readout at 422
        against 384 nA at code 7 (tt, 27 C): about 0.50 uA in all, over the 0.45 uA design budget
@@ -480,7 +480,7 @@ below, and is built in the third round (below).
      - A quarter-unit tail saves 22 nA; the follower's offset moves the ff code-15 fold by only
        0.25 C for 10 mV
      - row power
-     - built: tail of four 1u/4u in series; power @@G3
+     - built: tail of four 1u/4u in series; power 0.5802 uA at tt and 27 C (CI run of dbc0f51)
    * - G4
      - The 9-port cts_core is typed in cts_top, core_fold.sp, phases.sp, benches/model.py and
        scripts/core_scan.py; core_fold.sp's VB-ratio collapse test reads setting C's folds 1.6
@@ -498,7 +498,7 @@ below, and is built in the third round (below).
      - A loop-gain and phase-margin row for the follower at ff_hot and ss_cold with its real
        load (131 to 141 degrees with the assumed sizes); A1, B1 and B2 at 0.15u/0.13u
      - a stability bench of the follower
-     - built: A1, B1, B2 and the ground switches at 0.15u/0.13u (a 1u ground switch leaked VR down at ff, doc/notes/core-ground-switch-length.md); follower bench @@G5
+     - built: A1, B1, B2 and the ground switches at 0.15u/0.13u (a 1u ground switch leaked VR down at ff, doc/notes/core-ground-switch-length.md); follower bench 73.5 to 84.6 degrees of phase margin
 
 Third round: the corners measured
 =================================
@@ -530,7 +530,9 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        channel sits on VN while closed are 0.15u/0.13u
      - follower bench (rows follower_phase_margin and follower_startup_collapse); the trim
        sweep's DC folds at three corners; readout_collapse_margin at ff_hot
-     - @@R19
+     - follower phase margin 74.4, 73.5 and 84.6 degrees; sink over the copies after a collapsed
+       start-up 205.5, 653.3 and 38.4 (tt, ss_cold, ff_hot; single runs after the CI run of dbc0f51
+       mended the bench's tail probe); readout_collapse_margin 38.7 at ff_hot; trip 85, 84 and 85 C
    * - R20
      - The trim sweep read DC folds, which lay 10 to 29 C below the reset-and-sample trips, so its
        span rows read the wrong figure
@@ -539,14 +541,16 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        fitted in the same run, with its DC fold beside it and the transistors' trip at codes 0, 7,
        8 and 15 at the nominal corners
      - trimsweep bench; row trimsweep_model_error
-     - @@R20
+     - trim sweep of the CI run of dbc0f51: codes 0 and 15 at 65 and 92 C (tt) and 64 and 92 C
+       (ff_hot) on transistors, DC folds 60.4 and 86.3 C (tt); ss_cold in a single run after the
+       bench's window mend (README)
    * - R21
      - A trip that the settle limits moves with the reset period, and the MCU's clock may differ
        from the tester's by 10%
      - Medium
      - A printed figure: the model's trimmed trip for a period 10% longer and shorter
      - stretch row clock_period (model bench)
-     - @@R21
+     - 0.75, 0.80 and 0.65 C (tt, ss_cold, ff_hot; model bench, CI run of dbc0f51)
    * - R22
      - The macro's trip, hold and supply run on the core's schematic, not its extraction
      - Medium
@@ -561,7 +565,8 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - The design's budget is 0.54 uA at tt and 27 C, 10% under the row; the loop takes what the
        collapse needs
      - power bench, with its breakdown by block
-     - @@R23
+     - 0.5802 uA at tt: met against the row, 40 nA over the design's 0.54 uA
+       (doc/notes/power-guarded-core.md)
    * - R24
      - A 2 C fold offset is out of reach of the named levers within the power row
      - Medium
@@ -569,7 +574,8 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        pending with its best figure
      - sixth sizing round (doc/notes/sizing-6-fold-offset.md), three or more candidates through
        the model bench at every corner
-     - @@R24
+     - offset 4.98, 4.71 and 4.39 C on transistors; thirteen candidates recorded; 2 C judged out
+       of reach (signoff/pending)
    * - R25
      - With a large offset the trimmed code has no point A at 70 C, where loop_floor reads the
        loop
@@ -577,7 +583,8 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - The trimmed code's DC fold at 75 C or above at every corner, which caps the offset near
        10 C
      - trip bench (fold beside the trip); row loop_floor
-     - @@R25
+     - trimmed folds 80.0, 79.3 and 80.6 C; loop_floor 101.9, 95.4 and 100.8 nA (CI run of
+       dbc0f51)
    * - R26
      - CI with the extracted guarded core and transistor trips in every sample would take 1.5 to
        2.5 hours
@@ -585,17 +592,17 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - Transistor trips at the nominal corners only, the model alone in mismatch samples; the trip
        search from the fold plus that corner's measured offset; the cost table printed
      - scripts/bench_cost.py in CI
-     - @@R26
+     - the CI run of dbc0f51 took 39 minutes on 8 cores (README); over the 30-minute aim
    * - R27
      - On the 1 C grid a small positive step reads 0, and so does a reversed one
      - Medium
      - The model bisects each code's reset-and-sample edge to 0.05 C, finer at the carry
      - row min_step over 8 samples
-     - @@R27
+     - carry step 1.53 to 1.96 C in all 8 samples (row min_step met)
    * - R28
      - The model's capacitance was read at one code, which put code 0 2 C off at ss_cold
      - Medium
      - The capacitance read at each code that a row uses, and the model held to the transistors
        at codes 0, 7, 8 and 15
      - trimsweep's model-against-transistor differences (row trimsweep_model_error)
-     - @@R28
+     - 1 C at tt and ff_hot (row sweep_model_agreement, CI run of dbc0f51)

@@ -21,53 +21,59 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 2fffed4 (2026-12-25, 29.8 minutes on 8 cores; build/signoff/cts/spec/values.csv). It ended SIGNOFF OPEN on both configurations, with all four planted faults caught. The same CI run on commit 0068823, after the review's mends, took 29.4 minutes and gave the same figures. Every macro figure is on the schematic. The model rows come from the real-number model, fitted in the same run from block simulations of the schematic. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 15,692 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. Pending rows stand in signoff/pending with their reason.
+The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit dbc0f51 (2026-12-26; build/signoff/cts/spec/values.csv), with the rows that run stopped on taken from single-bench runs of the next commit, which mended two benches (marked below). That run ended SIGNOFF PASS on signoff/cts_core.toml and SIGNOFF FAIL on signoff/cts.toml, because its pending list did not yet hold the rows it missed; signoff/pending now does. Every macro figure is on the schematic of the guarded core. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt | trimmed trip, reset and sample | 80 to 90 C, tt only | 85 C (code 7) | | | met |
-| trip | trimmed trip, reset and sample | 80 to 90 C | 85 C (code 7) | 89 C (code 0) | 75 C (code 15) | pending: ff_hot |
-| trip_mismatch | trimmed trip, 8 samples at tt | 80 to 90 C | 83 to 86 C | | | met |
-| trip_stretch | trimmed trip | 82 to 88 C, stretch | 85 C | 89 C | 75 C | stretch, missed at ss_cold and ff_hot |
+| function_tt | trimmed trip, reset and sample | 80 to 90 C, tt only | 85 C (code 12) | | | met |
+| trip | trimmed trip, reset and sample | 80 to 90 C | 85 C (code 12) | 84 C (code 11) | 85 C (code 12) | met |
+| trip_mismatch | trimmed trip, 8 samples at tt | 80 to 90 C | 84 to 85 C | | | met |
+| trip_stretch | trimmed trip | 82 to 88 C, stretch | 85 C | 84 C | 85 C | stretch, met |
 | hold | HOT high from the trip up to | at least 105 C | 105 C | 105 C | 105 C | met |
 | recovery | reads cool after start with VB at 0 V, 70 C | at most 200 us | 101.49 us | 101.45 us | 101.47 us | met |
 | trim_search | search against the exhaustive sweep, 85 C | at most 1 code | 0 | 0 | 0 | met |
-| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 3 C | 0 C | 13 C | pending: ff_hot |
+| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 0 C | 1 C | 0 C | met |
 | bias_floor | least bias or output branch, 105 C | at least 20 nA | 27.38 nA | 23.02 nA | 33.37 nA | met |
-| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 50.12 nA | 32.26 nA | 71.02 nA | met |
-| power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.4629 uA | | | met |
-| startup | bias settled after a ramp from zero | at most 100 us | 6.43 us | 8.05 us | 3.85 us | met |
-| trim_step | largest step | at most 3 C | 2.16 C | 2.55 C | 2.78 C | met |
-| trim_span_low | lowest-code trip | at most 85 C | 57.3 C | 71.0 C | 25.0 C | met |
-| trim_span_high | highest-code trip | at least 85 C | 88.5 C | 105.1 C | 65.1 C | pending: ff_hot |
-| trim_step_mismatch | largest step, 8 samples at tt | at most 3 C | 2.39 to 2.94 C | | | met |
-| trim_span_low_mismatch | lowest-code trip, 8 samples | at most 85 C | 51.9 to 60.6 C | | | met |
-| trim_span_high_mismatch | highest-code trip, 8 samples | at least 85 C | 85.3 to 90.5 C | | | met |
-| untrimmed | middle-code trip | stretch | 74.0 C | 88.5 C | 46.4 C | printed |
-| untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 2.45 C | | | printed |
-| model_agreement | model's trimmed trip against the transistors' trip of the same code | at most 2 C | 0 C (85 C, code 7) | 0 C (89 C, code 0) | 0 C (75 C, code 15) | met |
-| model_yield | model chips trimmed into 80 to 90 C, 200 a corner | stretch | 100% | 71.5% | 2.5% | printed; 1,000 a corner in doc/notes/model-yield.md |
-| core_area | core bounding box | stretch | 15,692 um2 (signoff/cts_core.toml) | | | printed |
+| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 101.9 nA | 95.36 nA | 100.8 nA | met |
+| power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.5802 uA | | | met |
+| startup | bias settled after a ramp from zero | at most 100 us | 7.24 us | 9.09 us | 4.26 us | met |
+| trim_step | largest step (model) | at most 3 C | 2.25 C | SS_STEP | 2.35 C | SS_STEP_STATUS |
+| trim_span_low | lowest-code trip (transistors) | at most 85 C | 65 C | SS_LOW | 64 C | SS_LOW_STATUS |
+| trim_span_high | highest-code trip (transistors) | at least 85 C | 92 C | SS_HIGH | 92 C | SS_HIGH_STATUS |
+| trim_step_mismatch | carry step, 8 samples at tt (model) | at most 3 C | 1.53 to 1.96 C | | | met |
+| trim_span_low_mismatch | lowest-code trip, 8 samples (model) | at most 85 C | 59.8 to 67.7 C | | | met |
+| trim_span_high_mismatch | highest-code trip, 8 samples (model) | at least 85 C | 85.7 to 94.6 C | | | met |
+| untrimmed | middle-code trip (model) | stretch | 77.0 C | SS_MID | 76.8 C | printed |
+| untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 2.66 C | | | printed |
+| model_agreement | model's trimmed trip against the transistors' trip of the same code | at most 2 C | 0 C | 0 C | 0 C | met |
+| model_yield | model chips trimmed into 80 to 90 C, 200 a corner | stretch | 100% | 100% | 100% | printed |
+| core_area | core bounding box | stretch | 17,707 um2 (signoff/cts_core.toml) | | | printed |
 | logic_bench | failures of cts_trim around 409 model chips, 1227 searches | 0 | 0 | | | met |
 | logic_reset | unknown outputs after reset, Icarus | 0 | 0 | | | met |
 | flow_violations | router and KLayout DRC markers of the routed logic, density rules left to the chip's fill | 0 | 0 | | | met |
 | flow_setup | worst setup slack, slow and fast, 5% derate | at least 0 ns | 8.7429 ns | | | met |
 | flow_hold | worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1165 ns | | | met |
-| powerup_75c (project) | HOT after power-up at 75 C before code_load | at most 0 | 0 | 0 | 1 | pending: ff_hot |
-| fold_offset (project) | reset-and-sample trip less the DC fold | at most 2 C | 13.03 C | 17.91 C | 9.84 C | pending |
+| powerup_75c (project) | HOT after power-up at 75 C before code_load | at most 0 | 0 | 0 | 0 | met |
+| fold_offset (project) | reset-and-sample trip less the DC fold | at most 2 C | 4.98 C | 4.71 C | 4.39 C | pending, out of reach |
 | hysteresis (project) | reads cool 1 C below the trip, started hot | 1 | 1 | 1 | 1 | met |
 | hysteresis_low_supply (project) | the same at 1.08 V below its fold | 1 | 1 | 1 | 1 | met |
-| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 2.746 | 1.983 | 4.210 | pending: ss_cold |
-| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 8.018 | 46.4 | 0.952 | pending: ff_hot |
-| reset_width (project) | RST pulse | at most 5 us | 2.43 us | 2.80 us | 2.02 us | met |
-| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.5 ns | 16.0 ns | 16.4 ns | met |
-| reset_margin (project) | reset charge at 1.08 V over the charge from collapse to point A 1 C below the trimmed fold (model bench) | at least 2 | 2.425 | 2.481 | 2.069 | met |
-| min_step (project) | least step, 8 samples at tt | above 0 C | -0.52 to 1.92 C | | | pending: samples 4, 7 and 8 |
-| span_3sigma_low (project) | code-0 trip plus 3 sigma, 8 samples | at most 85 C | 64.8 C | 79.2 C | 32.8 C | met |
-| span_3sigma_high (project) | code-15 trip less 3 sigma, 8 samples | at least 85 C | 82.7 C | 98.2 C | 59.0 C | pending: tt, ff_hot |
-| fold_code15 (cts_core.toml) | code-15 fold on the extracted core | at least 85 C | 88.6 C | 105.1 C | 65.2 C | pending: ff_hot |
+| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 1.909 | 2.285 | 1.386 | pending: tt, ff_hot |
+| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 205.5 | 694.5 | 38.71 | met |
+| reset_width (project) | RST pulse | at most 5 us | 2.60 us | 2.98 us | 2.15 us | met |
+| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.4 ns | 16.1 ns | 16.4 ns | met |
+| reset_margin (project) | reset charge at 1.08 V over the lift 1 C below the trimmed fold (model bench) | at least 2 | 2.110 | 1.949 | 2.556 | pending: ss_cold |
+| clock_period (project) | model's trimmed trip moved by a period 10% longer or shorter | at most 1 C, stretch | 0.75 C | 0.80 C | 0.65 C | printed, met |
+| min_step (project) | carry step, 8 samples at tt (model) | above 0 C | 1.53 to 1.96 C | | | met |
+| span_3sigma_low (project) | code-0 trip plus 3 sigma, 8 samples (model) | at most 85 C | 71.4 C | 72.9 C | 71.7 C | met |
+| span_3sigma_high (project) | code-15 trip less 3 sigma, 8 samples (model) | at least 85 C | 82.0 C | 83.6 C | 81.3 C | pending |
+| sweep_model_agreement (project) | model against transistors, codes 0, 7, 8 and 15 | at most 2 C | 1 C | SS_AGREE | 1 C | SS_AGREE_STATUS |
+| follower_phase_margin (project) | VR follower's least phase margin, codes 0 and 15 | at least 45 deg | 74.4 deg | 73.5 deg | 84.6 deg | met (follower bench mended after the run, single runs) |
+| follower_startup_collapse (project) | sink over the copies after a start-up with the loop collapsed, 105 C | at least 2 | 205.5 | 653.3 | 38.37 | met (the same) |
+| fold_code15 (cts_core.toml) | code-15 DC fold on the extracted core | at least 85 C | 86.3 C | 87.5 C | 87.1 C | met |
 
-The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep rows read the DC fold of each code from the loop itself; the 3-sigma span rows solve codes 0 and 15 alone. The core's collapse is made by its code switches' leakage into VN, which is why ff_hot falls out of the window (doc/notes/core-switch-leakage.md). The settings tried are in the sizing rounds of doc/notes/sizing-levers.md, with the curves in doc/trim_span.png. The fifth round (doc/notes/sizing-5-setting-c.md) sizes a core whose own fold spreads 4 C from ss to ff with the switches' leakage taken away. An array whose switches keep their leakage off VN is planned and has been through review (doc/notes/core-guarded-array-plan.md, doc/design_review.rst), and is not built. The real-number model puts the fold offset down to the loop's capacitance over its current: about a quarter of today's capacitance would meet the 2 C row (doc/notes/core-collapse-offset.md).
+The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep's rows are reset-and-sample trips: at each nominal corner the real-number model, fitted in the same run from block simulations, gives every code's trip with its DC fold beside it, and the transistors give codes 0, 7, 8 and 15, which also make the span's ends; in a mismatch sample the model alone gives codes 0, 7, 8 and 15, so the step rows there judge the carry step from code 7 to 8, the step that mismatch moves most. The 3-sigma span rows solve codes 0 and 15 alone.
+
+The core is the guarded core of the third design review (doc/design_review.rst, R19 to R28): its array switches keep their leakage off VN, which on the first cut had made the fold and put ff_hot out of the window (doc/notes/core-switch-leakage.md). The sixth sizing round (doc/notes/sizing-6-fold-offset.md) cut the capacitance that VB carries near the fold from 2.26 to about 1.2 pF, which took the reset-and-sample trip from 24 to 31 C above the DC fold down to about 6 C, inside the design's 10 C budget, and the trimmed code's fold lies near 78 C at every corner. The project row fold_offset keeps its 2 C and is out of reach of the named levers (signoff/pending). The price is power, 0.58 uA of the 0.6 uA row (doc/notes/power-guarded-core.md), and the trip's mismatch, which leaves the highest code 2 C short of its 3-sigma row (signoff/pending). The settings tried are in the sizing rounds of doc/notes/sizing-levers.md, with the curves in doc/trim_span.png.
 
 ## Sign-off and commands
 
@@ -77,7 +83,7 @@ Two commands do all the set-up on a fresh machine (they install what is missing 
 
 | Command | What it does |
 |---|---|
-| `make trim` | The main job at tt: the trim search with cts_trim in d_cosim at the 85 C soak, the code it chose, and the trimmed trip by reset and sample on the 1 C grid (about 4 minutes of CPU at tt) |
+| `make trim` | The main job at tt: the trim search with cts_trim in d_cosim at the 85 C soak, the code it chose, and the trimmed trip by reset and sample on the 1 C grid, its DC fold, hold and hysteresis (about 6 minutes of CPU at tt) |
 | `make check` | The tests: the core netlist against its generator and the readout's mirror copies against the core, the logic testbench, the core layout and our own LU.b and wide-line spacing check on it, the unit tests of the measurement code, the model, the logic bench, the flow script and the layout rules, signoff/pending, the whole `signoff run` of both configurations (which runs the model bench, the logic's benches and its OpenROAD flow among the others), and each bench's run count and CPU time |
 
 `.ci/run` calls `make check` with an empty HOME. `make plots` redraws doc/trim_span.png from the trim sweep runs that `make check` leaves in build/signoff/cts, doc/bistability.png and doc/period.png from its model bench run at tt, and doc/trim_yield.png from `make yield`, which runs the model bench with 1,000 model chips at each corner (doc/notes/model-yield.md). `make layout-png` redraws doc/cts_core_layout.png, and `make flow` takes the trim logic through the stock OpenROAD flow alone. `make crossings` runs each block's shortest bench at the crossing corners outside CI (doc/notes/crossings.md). `scripts/core_scan.py` scans the core alone while sizing it (doc/notes/sizing-levers.md).

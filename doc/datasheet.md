@@ -4,7 +4,7 @@ IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V, -40 to 105 C. Figures are fr
 
 ## Function
 
-The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its stable operating point A, which merges with the unstable point B, and collapses towards zero current. Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. A comparator reads the loop current through seven copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
+The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its stable operating point A, which merges with the unstable point B, and collapses towards zero current. Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. The trim code switches a binary array of M5 units by group, through T switches whose middle nodes are held at VR, a copy of VN from a follower on the bias line, so that no open switch leaks from VN. A comparator reads the loop current through three copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
 
 ## Pins
 
@@ -111,7 +111,7 @@ The search keeps, bit by bit from the top, each bit whose trial still reads hot 
 
 ## Layout
 
-The core is drawn by layout/cts_core.py with the kit's PCells: the K units of M5 and M6 in one common-centroid array with a dummy ring, and one row of the other devices below a wiring channel, the mirror legs of M1 and M2 interdigitated with dummies at the ends (doc/cts_core_layout.png, `make layout-png`).
+The core is drawn by layout/cts_core.py with the kit's PCells: the K units of M5 (base and array, one unit a device) and of M6 (one unit a finger) in point-mirrored rows with a dummy ring and a tie ring, and one row of the other devices below a wiring channel, with the mirror legs of M1 and M2 interdigitated, the follower's pair and load split ABBA, the T switches by group and M7's three strings side by side (doc/cts_core_layout.png, `make layout-png`). It is 494.9 um by 35.8 um, 17,707 um2, DRC clean with an LVS match (signoff/cts_core.toml).
 
 ![Core layout](cts_core_layout.png)
 

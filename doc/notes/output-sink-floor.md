@@ -5,3 +5,5 @@
 **Cause.** The sink is a branch of the output stage, so the floor binds it as it binds the bias legs. The readout's ratio alone had been kept in view.
 
 **Fix.** The sink is 3/5 of a unit again, three devices against a diode of five, and three copies of an M2 leg read the loop against it. Three copies put 48 um2 of gate on VP, against 32 um2 for two and 112 um2 for seven. The floor bench reads 27.38 nA at tt and 23.02 nA at ss_cold at 105 C (`signoff sim signoff/cts.toml floor --corner C --samples 0`, 2026-12-25), and the readout's margins are in the CI run named in the README.
+
+**Left open.** With the sink back at 3/5 of a unit, three copies carry 1.91 (tt), 2.29 (ss_cold) and 1.39 (ff_hot) times the sink at the trimmed code's fold, under the 2 that readout_fold_margin asks at tt and ff_hot, while the sink over the collapsed loop reads 39 to 694 (trip bench, CI run named in the README). The copies decide earlier now, so the fold offset fell from about 6 C to 4.4 to 5.0 C. Five copies would carry about 2.3 times the sink at ff_hot for 32 um2 more gate on VP; that was not run, and the row stands in signoff/pending.
