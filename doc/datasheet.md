@@ -25,44 +25,45 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 
 ## Timing of a period
 
-Each period starts at the rising CLK edge. Figures from the phases bench of the CI run of 2fffed4 (2026-12-25).
+Each period starts at the rising CLK edge. Figures from the phases bench of the CI run of dbc0f51 (2026-12-26).
 
 | Phase | Starts | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sample (SMP): VCMP onto the hold capacitor; HOT changes only here | CLK rising edge | 2.32 us | 2.68 us | 1.93 us |
-| Reset (RST): current-limited lift of VB and VN | end of SMP, 16 ns later | 2.43 us | 2.80 us | 2.02 us |
-| Settle: the loop returns to point A below the trip, or collapses above it | end of RST | about 95 us | about 95 us | about 96 us |
+| Sample (SMP): VCMP onto the hold capacitor; HOT changes only here | CLK rising edge | 2.32 us | 2.67 us | 1.93 us |
+| Reset (RST): current-limited lift of VB and VN | end of SMP, 15 to 16 ns later | 2.60 us | 2.98 us | 2.15 us |
+| Settle: the loop returns to point A below the trip, or collapses above it | end of RST | about 95 us | about 94 us | about 96 us |
 
-The reset injects about 1.3 pC at the 85 C soak (540 nA for 2.41 us at tt, model bench). At 1.08 V it is 2.07 to 2.48 times the charge that lifts the collapsed loop to point A one degree below the trimmed fold (row reset_margin).
+The reset injects about 0.95 pC at the 85 C soak (372 nA for 2.55 us at tt, model bench). At 1.08 V it is 1.95 to 2.56 times the charge that lifts the collapsed loop to point A one degree below the trimmed fold (row reset_margin, short of its 2 at ss_cold).
 
 ## Main characteristics
 
-From the `signoff run` inside `.ci/run` on a clean clone of commit 2fffed4 (2026-12-25), at 1.2 V unless stated. Macro figures are from the schematic; the core's layout is signed off alone (signoff/cts_core.toml), and the macro figures are not yet from its extraction. Model figures come from the real-number model fitted in the same run.
+From the `signoff run` inside `.ci/run` on a clean clone of commit dbc0f51 (2026-12-26), at 1.2 V unless stated, on the schematic; the core's layout is signed off alone (signoff/cts_core.toml), and the macro figures are not yet from its extraction. Model figures come from the real-number model fitted in the same run. The README's table of results gives every row with its limit and status.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Trimmed trip (reset and sample, 1 C grid), code chosen | 85 C, code 7 | 89 C, code 0 | 75 C, code 15 (missed) | 80 to 90 C |
-| Trimmed trip over 8 mismatch samples | 83 to 86 C | | | 80 to 90 C |
+| Trimmed trip (reset and sample, 1 C grid), code chosen | 85 C, code 12 | 84 C, code 11 | 85 C, code 12 | 80 to 90 C |
+| Trimmed trip over 8 mismatch samples | 84 to 85 C | | | 80 to 90 C |
+| DC fold of the trimmed code, and the trip above it | 80.02 C, 4.98 C | 79.29 C, 4.71 C | 80.61 C, 4.39 C | fold at least 75 C (design), offset at most 2 C (project row, out of reach) |
 | HOT held up to | 105 C | 105 C | 105 C | at least 105 C |
 | Reads cool after start with VB at 0 V, 70 C | 101.49 us | 101.45 us | 101.47 us | at most 200 us |
 | Search against the exhaustive sweep at 85 C | 0 codes | 0 codes | 0 codes | at most 1 code |
-| Trip shift, 1.08 V to 1.32 V | 3 C | 0 C | 13 C (missed) | at most 3 C |
+| Trip shift, 1.08 V to 1.32 V | 0 C | 1 C | 0 C | at most 3 C |
 | Least bias or output branch at 105 C | 27.38 nA | 23.02 nA | 33.37 nA | at least 20 nA |
-| Least loop branch at 70 C, trimmed | 50.12 nA | 32.26 nA | 71.02 nA | at least 20 nA |
-| Average VDDA current, 27 C | 0.4629 uA | | | at most 0.6 uA (tt only) |
-| Bias settled after a supply ramp from zero | 6.43 us | 8.05 us | 3.85 us | at most 100 us |
-| Trip, code 0 to code 15 (trim sweep, DC fold) | 57.3 to 88.5 C | 71.0 to 105.1 C | 25.0 to 65.1 C (missed) | code 15 at least 85 C, code 0 at most 85 C |
-| Largest step between codes | 2.16 C | 2.55 C | 2.78 C | at most 3 C |
-| Largest step, 8 samples at tt | 2.39 to 2.94 C | | | at most 3 C |
-| Middle-code trip, sigma over 8 samples | 2.45 C | | | |
-| Reset-and-sample trip above the DC fold | 13.03 C | 17.91 C | 9.84 C | at most 2 C (design budget, missed) |
+| Least loop branch at 70 C, trimmed | 101.9 nA | 95.36 nA | 100.8 nA | at least 20 nA |
+| Average VDDA current, 27 C | 0.5802 uA | | | at most 0.6 uA (tt only) |
+| Bias settled after a supply ramp from zero | 7.24 us | 9.09 us | 4.26 us | at most 100 us |
+| Trip, code 0 to code 15 (transistors, reset and sample) | 65 to 92 C | see README | 64 to 92 C | code 15 at least 85 C, code 0 at most 85 C |
+| Largest step between codes (model) | 2.25 C | see README | 2.35 C | at most 3 C |
+| Carry step, 8 samples at tt (model) | 1.53 to 1.96 C | | | above 0 C, at most 3 C |
+| Middle-code trip, sigma over 8 samples (model) | 2.66 C | | | |
+| Trimmed trip moved by a period 10% longer or shorter (model) | 0.75 C | 0.80 C | 0.65 C | at most 1 C (stretch) |
 | Model's trimmed trip against the transistors' (model) | 0 C | 0 C | 0 C | at most 2 C |
-| Model chips trimmed into 80 to 90 C, 200 a corner (model) | 100% | 71.5% | 2.5% | |
-| Core area (drawn, bounding box) | 15,692 um2 | | | |
+| Model chips trimmed into 80 to 90 C, 200 a corner (model) | 100% | 100% | 100% | |
+| Core area (drawn, bounding box) | 17,707 um2 | | | |
 
-Of the 0.4629 uA at tt, the core draws 307 nA, the output 61 nA, the bias 72 nA and the sample block 23 nA (power bench of the same run). Each period takes 1.35 pC in the sample phase, 3.59 pC in the reset phase and 41.45 pC in the settle phase.
+Of the 0.5802 uA at tt, the core draws 427 nA, the output 61 nA, the bias 72 nA and the sample block 21 nA (power bench of the same run). Each period takes 1.67 pC in the sample phase, 3.97 pC in the reset phase and 52.60 pC in the settle phase.
 
-doc/trim_span.png: trip against code at the three corners and over 8 mismatch samples at tt (trim sweep, DC fold; reset and sample read 10 to 18 C higher), drawn by `make plots` (scripts/plot_trim_span.py) from the trim sweep runs of the same CI run.
+doc/trim_span.png: the model's reset-and-sample trip against code at tt and ff_hot and in the 8 mismatch samples at tt, with the DC folds dashed and the transistors' trips as squares, drawn by scripts/plot_trim_span.py (`make plots`) from the trim sweep runs of the CI run of dbc0f51, whose ss_cold run stopped before its figures.
 
 ![Trip against code](trim_span.png)
 
@@ -77,16 +78,16 @@ model/cts_model.py models VB against temperature and time in the terms of the re
 
 Points A and B are the crossings of the two curves, and the DC fold is where they meet. The model integrates C dVB/dt = I2 - I1 + Ireset through two periods and reads the comparator at the end of the last sample, as the transistor benches do, so it keeps the bistability, the reset's lift, the slow passage past the lost point A, and the sample. It runs cts_trim's search at the 85 C soak and finds its own trip of that code on the 1 C grid, which the bench holds against the transistors' reset-and-sample trip of the same code.
 
-| Model bench, CI run of 2fffed4 | tt | ss_cold | ff_hot |
+| Model bench, CI run of dbc0f51 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Trimmed code, model's trip, transistors' trip | 7, 85 C, 85 C | 0, 89 C, 89 C | 15, 75 C, 75 C |
-| Code 0: DC fold, model's trip | 57.27 C, 73 C | 71.04 C, 90 C | 25.04 C, 36 C |
-| Code 8: DC fold, model's trip | 73.96 C, 86 C | 88.56 C, 104 C | 46.38 C, 56 C |
-| Code 15: DC fold, model's trip | 88.52 C, 99 C | 105.07 C, above 110 C | 65.08 C, 74 C |
+| Trimmed code, model's trip, transistors' trip | 12, 85 C, 85 C | 11, 84 C, 84 C | 12, 85 C, 85 C |
+| Code 0: DC fold, model's trip | 60.39 C, 65 C | 62.05 C, 67 C | 60.39 C, 64 C |
+| Code 8: DC fold, model's trip | 72.60 C, 77 C | 73.96 C, 79 C | 72.94 C, 77 C |
+| Code 15: DC fold, model's trip | 86.37 C, 91 C | 87.44 C, 93 C | 87.20 C, 92 C |
 
-The trips of codes 0, 8 and 15 use the capacitance read at code 8 and the soak; the trimmed code's uses its own. The trim-yield record (1,000 model chips a corner, `make yield`) is in doc/notes/model-yield.md: 100%, 72.1% and 3.4% at tt, ss_cold and ff_hot.
+The trips of codes 0, 8 and 15 use the capacitance read at code 8 and the soak; the trimmed code's uses its own. The trim-yield record of 1,000 model chips a corner (`make yield`, doc/notes/model-yield.md) was made on the first cut and is not yet redone for the guarded core. The trim sweep uses the same model at every code, on a 2.5 C lattice of transfer curves around each code's fold and trip, with C read at codes 0, 7, 8 and 15 and bisecting each edge to 0.05 C (0.006 C at the carry).
 
-doc/bistability.png: points A and B of the trimmed code at tt against temperature, from the model bench's curves of the CI run, with the trip of the model and of the transistors. doc/period.png: the second period of the transistor runs one degree below and at the trip at tt, with the model's VB beside them (same run). doc/trim_yield.png: the trimmed trips of the 1,000-chip record. All three are drawn by scripts/plot_model.py (`make plots`).
+doc/bistability.png: points A and B of the trimmed code at tt against temperature, from the model bench's curves of the CI run of dbc0f51, with the trip of the model and of the transistors. doc/period.png: the second period of the transistor runs one degree below and at the trip at tt, with the model's VB beside them (same run). Both are drawn by scripts/plot_model.py (`make plots`). doc/trim_yield.png is the first cut's 1,000-chip record and is not yet redrawn.
 
 ![Operating points of the loop](bistability.png)
 
@@ -117,4 +118,4 @@ The core is drawn by layout/cts_core.py with the kit's PCells: the K units of M5
 
 ## Not yet characterised
 
-The macro on the extracted core (signoff/pending, core_extracted).
+The macro on the extracted core (signoff/pending, core_extracted), and the trim-yield record and its plot on the guarded core.
