@@ -21,7 +21,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit dbc0f51 (2026-12-26; build/signoff/cts/spec/values.csv), with the rows that run stopped on taken from single-bench runs of the next commit, which mended two benches (marked below). That run ended SIGNOFF PASS on signoff/cts_core.toml and SIGNOFF FAIL on signoff/cts.toml, because its pending list did not yet hold the rows it missed; signoff/pending now does. Every macro figure is on the schematic of the guarded core. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow.
+The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit dbc0f51 (2026-12-26; build/signoff/cts/spec/values.csv), with the rows that run stopped on taken from single-bench runs (`signoff sim signoff/cts.toml BENCH --corner C --samples 0`, 2026-12-26) after two benches were mended: the trim sweep at ss_cold and the follower bench (marked below). That run ended SIGNOFF PASS on signoff/cts_core.toml and SIGNOFF FAIL on signoff/cts.toml, because its pending list did not yet hold the rows it missed; signoff/pending now does. Every macro figure is on the schematic of the guarded core. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -37,13 +37,13 @@ The figures come from the `signoff run` inside `.ci/run` on a clean clone of com
 | loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 101.9 nA | 95.36 nA | 100.8 nA | met |
 | power | average VDDA current, 27 C | at most 0.6 uA, tt only | 0.5802 uA | | | met |
 | startup | bias settled after a ramp from zero | at most 100 us | 7.24 us | 9.09 us | 4.26 us | met |
-| trim_step | largest step (model) | at most 3 C | 2.25 C | SS_STEP | 2.35 C | SS_STEP_STATUS |
-| trim_span_low | lowest-code trip (transistors) | at most 85 C | 65 C | SS_LOW | 64 C | SS_LOW_STATUS |
-| trim_span_high | highest-code trip (transistors) | at least 85 C | 92 C | SS_HIGH | 92 C | SS_HIGH_STATUS |
+| trim_step | largest step (model) | at most 3 C | 2.25 C | 2.20 C (single run) | 2.35 C | met |
+| trim_span_low | lowest-code trip (transistors) | at most 85 C | 65 C | 67 C (single run) | 64 C | met |
+| trim_span_high | highest-code trip (transistors) | at least 85 C | 92 C | 93 C (single run) | 92 C | met |
 | trim_step_mismatch | carry step, 8 samples at tt (model) | at most 3 C | 1.53 to 1.96 C | | | met |
 | trim_span_low_mismatch | lowest-code trip, 8 samples (model) | at most 85 C | 59.8 to 67.7 C | | | met |
 | trim_span_high_mismatch | highest-code trip, 8 samples (model) | at least 85 C | 85.7 to 94.6 C | | | met |
-| untrimmed | middle-code trip (model) | stretch | 77.0 C | SS_MID | 76.8 C | printed |
+| untrimmed | middle-code trip (model) | stretch | 77.0 C | 78.5 C (single run) | 76.8 C | printed |
 | untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 2.66 C | | | printed |
 | model_agreement | model's trimmed trip against the transistors' trip of the same code | at most 2 C | 0 C | 0 C | 0 C | met |
 | model_yield | model chips trimmed into 80 to 90 C, 200 a corner | stretch | 100% | 100% | 100% | printed |
@@ -66,7 +66,7 @@ The figures come from the `signoff run` inside `.ci/run` on a clean clone of com
 | min_step (project) | carry step, 8 samples at tt (model) | above 0 C | 1.53 to 1.96 C | | | met |
 | span_3sigma_low (project) | code-0 trip plus 3 sigma, 8 samples (model) | at most 85 C | 71.4 C | 72.9 C | 71.7 C | met |
 | span_3sigma_high (project) | code-15 trip less 3 sigma, 8 samples (model) | at least 85 C | 82.0 C | 83.6 C | 81.3 C | pending |
-| sweep_model_agreement (project) | model against transistors, codes 0, 7, 8 and 15 | at most 2 C | 1 C | SS_AGREE | 1 C | SS_AGREE_STATUS |
+| sweep_model_agreement (project) | model against transistors, codes 0, 7, 8 and 15 | at most 2 C | 1 C | 0 C (single run) | 1 C | met |
 | follower_phase_margin (project) | VR follower's least phase margin, codes 0 and 15 | at least 45 deg | 74.4 deg | 73.5 deg | 84.6 deg | met (follower bench mended after the run, single runs) |
 | follower_startup_collapse (project) | sink over the copies after a start-up with the loop collapsed, 105 C | at least 2 | 205.5 | 653.3 | 38.37 | met (the same) |
 | fold_code15 (cts_core.toml) | code-15 DC fold on the extracted core | at least 85 C | 86.3 C | 87.5 C | 87.1 C | met |

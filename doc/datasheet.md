@@ -52,8 +52,8 @@ From the `signoff run` inside `.ci/run` on a clean clone of commit dbc0f51 (2026
 | Least loop branch at 70 C, trimmed | 101.9 nA | 95.36 nA | 100.8 nA | at least 20 nA |
 | Average VDDA current, 27 C | 0.5802 uA | | | at most 0.6 uA (tt only) |
 | Bias settled after a supply ramp from zero | 7.24 us | 9.09 us | 4.26 us | at most 100 us |
-| Trip, code 0 to code 15 (transistors, reset and sample) | 65 to 92 C | see README | 64 to 92 C | code 15 at least 85 C, code 0 at most 85 C |
-| Largest step between codes (model) | 2.25 C | see README | 2.35 C | at most 3 C |
+| Trip, code 0 to code 15 (transistors, reset and sample) | 65 to 92 C | 67 to 93 C (single run) | 64 to 92 C | code 15 at least 85 C, code 0 at most 85 C |
+| Largest step between codes (model) | 2.25 C | 2.20 C (single run) | 2.35 C | at most 3 C |
 | Carry step, 8 samples at tt (model) | 1.53 to 1.96 C | | | above 0 C, at most 3 C |
 | Middle-code trip, sigma over 8 samples (model) | 2.66 C | | | |
 | Trimmed trip moved by a period 10% longer or shorter (model) | 0.75 C | 0.80 C | 0.65 C | at most 1 C (stretch) |
@@ -63,7 +63,7 @@ From the `signoff run` inside `.ci/run` on a clean clone of commit dbc0f51 (2026
 
 Of the 0.5802 uA at tt, the core draws 427 nA, the output 61 nA, the bias 72 nA and the sample block 21 nA (power bench of the same run). Each period takes 1.67 pC in the sample phase, 3.97 pC in the reset phase and 52.60 pC in the settle phase.
 
-doc/trim_span.png: the model's reset-and-sample trip against code at tt and ff_hot and in the 8 mismatch samples at tt, with the DC folds dashed and the transistors' trips as squares, drawn by scripts/plot_trim_span.py (`make plots`) from the trim sweep runs of the CI run of dbc0f51, whose ss_cold run stopped before its figures.
+doc/trim_span.png: the model's reset-and-sample trip against code at the three corners and in the 8 mismatch samples at tt, with the DC folds dashed and the transistors' trips as squares, drawn by scripts/plot_trim_span.py (`make plots`) from the trim sweep runs of the CI run of dbc0f51 (tt, ff_hot, samples) and a single run at ss_cold after the bench's window was mended.
 
 ![Trip against code](trim_span.png)
 
