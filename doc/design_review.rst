@@ -592,7 +592,9 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - Transistor trips at the nominal corners only, the model alone in mismatch samples; the trip
        search from the fold plus that corner's measured offset; the cost table printed
      - scripts/bench_cost.py in CI
-     - the CI run of dbc0f51 took 39 minutes on 8 cores (README); over the 30-minute aim
+     - the CI run of dbc0f51: 15,543 s of CPU in the command benches (trim sweep 5,406 s, trip
+       3,877 s, trim 1,939 s), 4.3 core-hours, and 34 minutes of its sign-off on 8 cores: over the
+       3.3 core-hour budget and the 30-minute aim (signoff/pending, ci_cost)
    * - R27
      - On the 1 C grid a small positive step reads 0, and so does a reversed one
      - Medium
