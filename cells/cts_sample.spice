@@ -76,7 +76,7 @@ xmr4n r3 eb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * reset injection: 12 units' width for the RST time, T switch into VB
 * Sized for twice the charge that lifts VB, with VN on it, from the collapsed loop to point A
-* 1 C below the trimmed fold at 1.08 V (0.37 pC at tt, the most; row reset_margin).
+* 1 C below the trimmed fold at 1.08 V (0.43 pC at ss_cold, the most; row reset_margin).
 * The charge scales with the gate area on VN, so retune by this width. More lifts VB close to
 * VDDA at the end of RST on the guarded core, which costs power and stalled transients.
 xmi ri PBIAS VDDA VDDA sg13_lv_pmos w=12u l=4u
