@@ -21,7 +21,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit dbc0f51 (2026-12-26; build/signoff/cts/spec/values.csv), with the rows that run stopped on taken from single-bench runs (`signoff sim signoff/cts.toml BENCH --corner C --samples 0`, 2026-12-26) after two benches were mended: the trim sweep at ss_cold and the follower bench (marked below). That run ended SIGNOFF PASS on signoff/cts_core.toml and SIGNOFF FAIL on signoff/cts.toml, because its pending list did not yet hold the rows it missed; signoff/pending now does. Every macro figure is on the schematic of the guarded core. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. Its benches took 4.3 core-hours of CPU and its sign-off 34 minutes on 8 cores, over the 3.3 core-hours and 30 minutes that CI aims at (signoff/pending, ci_cost).
+The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit dbc0f51 (2026-12-26; build/signoff/cts/spec/values.csv), with the rows that run stopped on taken from single-bench runs (`signoff sim signoff/cts.toml BENCH --corner C --samples 0`, 2026-12-26) after two benches were mended: the trim sweep at ss_cold and the follower bench (marked below). That run ended SIGNOFF PASS on signoff/cts_core.toml and SIGNOFF FAIL on signoff/cts.toml, because its pending list did not yet hold the rows it missed; signoff/pending now does. Every macro figure is on the schematic of the guarded core. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. The layout and logic faults were caught there; the K-array fault, which the run could not count while its ss_cold trim sweep stopped, fails trim_step by value at every corner with the mended bench (4.4, 4.3 and 4.55 C, single runs of the patched copy), and the injector fault cannot be counted while reset_margin misses at ss_cold (signoff/pending). Its benches took 4.3 core-hours of CPU and its sign-off 34 minutes on 8 cores, over the 3.3 core-hours and 30 minutes that CI aims at (signoff/pending, ci_cost).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
