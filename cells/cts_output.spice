@@ -4,7 +4,8 @@
 * loop current: three copies of one M2 leg
 * Each copy must equal one leg of cts_core's M2; scripts/gen_core.py --check holds them to it.
 * Every copy is gate on VP, whose charge slows the collapse near the fold, so the count is low.
-* Three carry twice the sink at the fold, and the sink may not run below 20 nA at 105 C.
+* Three carry 1.4 to 2.3 times the sink at the fold, short of the 2 asked (pending), since the
+* sink may not run below 20 nA at 105 C.
 xmcp0 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
 xmcp1 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
 xmcp2 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u

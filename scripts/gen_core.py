@@ -117,7 +117,7 @@ def netlist():
     lines += ["* VR follower: PMOS pair down to a collapsed VN, tail of a quarter unit",
               "* The tail is on PBIAS, not the loop, so the guard holds while the loop collapses."]
     lines.append(pmos("ftail", "ft", "PBIAS", "VDDA", "1u", FOLLOWER_TAIL_LENGTH,
-                      "a quarter unit; a stack of four units stalled the transient"))
+                      "a quarter unit as one device; a stack of four left nodes of no conductance on PBIAS"))
     lines += [pmos("fin", "fd", "VN", "ft", FOLLOWER_PAIR_WIDTH, FOLLOWER_PAIR_LENGTH, "wide and long for offset"),
               pmos("fout", "VR", "VR", "ft", FOLLOWER_PAIR_WIDTH, FOLLOWER_PAIR_LENGTH),
               nmos("fdiode", "fd", "fd", "VSS", FOLLOWER_LOAD_WIDTH, FOLLOWER_LOAD_LENGTH),
