@@ -4,9 +4,9 @@ The guarded core of the review's plan (setting C with four M7 strings of 32, M3 
 
 ## Where the capacitance sits
 
-The capacitance of VB that the model integrates is gate area, seen through how far VN and VP move with VB. `scripts/cap_breakdown.py` reads it from one operating point and two AC runs at 100 Hz. It weights the charge that each device group moves on VB, VN and VP by the share of that charge which VB has to supply (all of it on VB, about two thirds on VN, and all of it on VP through the mirror). Near the fold at tt, 80 C and VB 0.40 to 0.45 V, the breakdown in pF was:
+The capacitance of VB that the model integrates is gate area, seen through how far VN and VP move with VB. `scripts/cap_breakdown.py` reads it from one operating point and two AC runs at 100 Hz. It weights the charge that each device group moves on VB, VN and VP by the share of that charge which VB has to supply (all of it on VB, about two thirds on VN, and all of it on VP through the mirror). Near the fold at tt, 80 C and VB 0.40 to 0.45 V, the breakdown in pF was (`scripts/cap_breakdown.py tt 80 CODE VB`, 2026-12-25; the chosen core K1 reads 1.17 pF in all at code 11):
 
-| Group | Node | Starting core (code 7) | Chosen core (code 13) |
+| Group | Node | Starting core (code 7) | Candidate H1 below (code 13) |
 |---|---|---|---|
 | K array units | VN | 0.838 | 0.067 |
 | readout copies of M2 | VP | 0.289 (seven) | 0.106 (two) |
