@@ -37,17 +37,23 @@ RETRY_OPTIONS = [("", 1.0), (".option method=gear", 1.0), ("", 0.7), (".option m
                  (".option method=gear gmin=1e-14", 0.7), (".option trtol=1", 1.0),
                  (".option method=gear trtol=1", 1.0)]
 
+# The trim search's largest step. At 100 ns 6 of the 24 searches of the CI run of dbc0f51 stopped on
+# "Timestep too small" at 501 or 801 us (ss_cold, and three tt samples), costing half a search or
+# more each; at 70 ns five of those decks ran through, each 10% slower (runs of 2026-12-26).
+SEARCH_STEP_NS = 70
+
 COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
-# Reset and sample read 5.7 to 6.4 C above the DC fold (trip bench at each corner, 2026-12-25), so the
-# search starts from the fold's next degree plus this corner's offset. The guess only orders the runs.
-OFFSET_GUESS_C = {"tt": 5, "ss_cold": 5, "ff_hot": 6}
+# Reset and sample read about 7 to 7.5 C above the DC fold with five readout copies (trip bench,
+# runs of 2026-12-26), so the search starts from the fold plus this corner's offset, rounded: one
+# degree either side of the trip still costs two runs. The guess only orders the runs.
+OFFSET_GUESS_C = {"tt": 7.0, "ss_cold": 7.5, "ff_hot": 7.4}
 
 
-def offset_guess():
-    return OFFSET_GUESS_C.get(os.environ.get("SIGNOFF_CORNER", ""), 5)
+def trip_guess(fold):
+    return round(fold + OFFSET_GUESS_C.get(os.environ.get("SIGNOFF_CORNER", ""), 7.0))
 
 # The readout's collapsed current is read at HOTTEST_C, the top of the fold's range. The loop counts as
 # collapsed at a lower temperature when its copies carry less than COLLAPSED_FACTOR times that current:
@@ -294,7 +300,8 @@ class Bench:
                    f"meas tran hot_level find v(hot) at={stop - 5}u")
         found = self.simulate("search", {"include": ["macro", "logic"], "start": 1, "load": 0,
                                          "cin0": 0, "cin1": 0, "cin2": 0, "cin3": 0},
-                              control, ["line0", "line1", "line2", "line3", "done_level", "hot_level"], vdd=vdd)
+                              control, ["line0", "line1", "line2", "line3", "done_level", "hot_level"], vdd=vdd,
+                              step_ns=SEARCH_STEP_NS)
         supply = self.vdd if vdd is None else vdd
         if found["done_level"] < supply / 2:
             raise SimulationError("the search did not finish within ten periods")
@@ -377,7 +384,7 @@ class Bench:
         """The least temperature on the 1 C grid that reads hot after reset and sample, searched from
         a guess (by default the DC fold) by transients; the guess only orders the runs."""
         if guess is None:
-            guess = math.ceil(self.dc_fold(code, vdd=vdd, tag=tag)["fold_c"]) + offset_guess()
+            guess = trip_guess(self.dc_fold(code, vdd=vdd, tag=tag)["fold_c"])
         return trip_in_range(lambda temp: self.static(f"trip{tag}_{temp}", code, temp, vdd=vdd)["hot"],
                              guess, TRIP_LOW, TRIP_HIGH)
 
@@ -385,7 +392,7 @@ class Bench:
 def bench_trip(bench):
     code = bench.search()
     fold = bench.dc_fold(code)
-    trip = bench.trip(code, guess=math.ceil(fold["fold_c"]) + offset_guess())
+    trip = bench.trip(code, guess=trip_guess(fold["fold_c"]))
     offset = fold_offset(trip, fold["fold_c"])
     fold_ratio, collapse_ratio = readout_ratios(fold["copy_alive"], fold["sink_alive"],
                                                 [(fold["copy_gone"], fold["sink_gone"]),

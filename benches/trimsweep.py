@@ -31,8 +31,11 @@ CARRY = (7, 8)
 # 89.9 C against 89.2 C on 2.5 C and on 1.25 C lattices; dev run of 2026-12-25).
 LATTICE_C = 2.5
 LOWEST_C, HIGHEST_C = -40.0, 150.0
-# first guesses, for the first code; later codes are guessed from those done
-FOLD_GUESS_C, OFFSET_GUESS_C, STEP_GUESS_C = 40.0, 28.0, 2.0
+# First guesses, for the first code; later codes are guessed from those done. Code 0 folds at 60 to
+# 64 C and code 15 at 86 to 90 C (trim sweep, CI run of dbc0f51), and with five readout copies the
+# model's trip lies 6.5 to 6.8 C above the fold (ff_hot, run of 2026-12-26). A guess off by 20 C
+# cost 20 of a sample's 29 decks, one lattice point a deck.
+FOLD_GUESS_C, OFFSET_GUESS_C, STEP_GUESS_C = 61.0, 6.6, 1.8
 # The comparator's threshold moves 0.7 mV a degree and bends by 0.04 mV over 5 C (tt), within 0.2 mV
 # of a straight line over 20 C; the whole deck takes 8 s a temperature.
 THRESHOLD_C = 20.0

@@ -1,14 +1,16 @@
 * cts_output: loop-current comparator, current-limited inverter, kit inverter
 .subckt cts_output VDDA VDD VSS PBIAS VP VCMP VHOLD HOTR
 
-* loop current: three copies of one M2 leg
+* loop current: five copies of one M2 leg
 * Each copy must equal one leg of cts_core's M2; scripts/gen_core.py --check holds them to it.
 * Every copy is gate on VP, whose charge slows the collapse near the fold, so the count is low.
-* Three carry 1.4 to 2.3 times the sink at the fold, short of the 2 asked (pending), since the
-* sink may not run below 20 nA at 105 C.
+* Five for twice the sink at the fold at ff_hot, where the sink runs highest: three carried 1.4
+* times it (doc/notes/output-sink-floor.md).
 xmcp0 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
 xmcp1 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
 xmcp2 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
+xmcp3 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
+xmcp4 cmp VP VDDA VDDA sg13_lv_pmos w=1u l=16u
 
 * sink reference: unit source into a diode of five units
 * Hot, the diode runs below saturation (57 mV at tt and 105 C), so the sink carries more than

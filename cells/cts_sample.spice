@@ -74,12 +74,12 @@ xmr2n r1 d r2 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmr3n r2 nsd r3 VSS sg13_lv_nmos w=0.3u l=0.13u
 xmr4n r3 eb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* reset injection: 12 units' width for the RST time, T switch into VB
+* reset injection: 14 units' width for the RST time, T switch into VB
 * Sized for twice the charge that lifts VB, with VN on it, from the collapsed loop to point A
-* 1 C below the trimmed fold at 1.08 V (0.43 pC at ss_cold, the most; row reset_margin).
+* 1 C below the trimmed fold at 1.08 V (0.47 pC at ss_cold, the most; row reset_margin).
 * The charge scales with the gate area on VN, so retune by this width. More lifts VB close to
 * VDDA at the end of RST on the guarded core, which costs power and stalled transients.
-xmi ri PBIAS VDDA VDDA sg13_lv_pmos w=12u l=4u
+xmi ri PBIAS VDDA VDDA sg13_lv_pmos w=14u l=4u
 xmt1 rt rstb ri VDDA sg13_lv_pmos w=0.3u l=0.13u
 xmt2 VB rstb rt VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; off with vds near 0
 xmt3 rt rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; grounds rt while RST low

@@ -176,12 +176,17 @@ def collapsed_point(curves, temp, absent=0.0):
 
 
 def dc_fold(curves, step=0.05):
-    """The least temperature without point A, bisected to step: the fold lies within step below it."""
-    low, high = curves.temps[0], curves.temps[-1]
-    if operating_points(curves, low)[0] is None:
-        raise ValueError(f"no point A at {low} C")
-    if operating_points(curves, high)[0] is not None:
-        raise ValueError(f"point A still exists at {high} C")
+    """The least temperature without point A, bisected to step: the fold lies within step below it.
+    The curves' temperatures are scanned upward for the first without point A, and only that
+    interval is bisected: a stray stable point above the fold (a leakage-held crossing at low VB,
+    seen at ss_cold and 1.08 V) must not move the fold up."""
+    temps = list(curves.temps)
+    if operating_points(curves, temps[0])[0] is None:
+        raise ValueError(f"no point A at {temps[0]} C")
+    gone = next((index for index, temp in enumerate(temps) if operating_points(curves, temp)[0] is None), None)
+    if gone is None:
+        raise ValueError(f"point A still exists at {temps[-1]} C")
+    low, high = temps[gone - 1], temps[gone]
     while high - low > step:
         middle = (low + high) / 2
         if operating_points(curves, middle)[0] is None:

@@ -3,13 +3,15 @@
 
 Command benches (benches/macro.py) print runs and cpu_s, the CPU time of their ngspice children.
 Deck benches are one ngspice run per folder and print no CPU time, so for them the wall time from
-the start of the deck to its log's last write is given instead, marked as such.
+the start of the deck to its log's last write is given instead, marked as such. The planted faults'
+runs (faults/NAME/run/spec) are counted too, a row each, since CI pays for them as well.
 """
 
 import re
 import sys
 from pathlib import Path
 
+BUDGET_CORE_HOURS = 3.3
 FIGURE = re.compile(r"^\s*(runs|retries|cpu_s)\s*=\s*([0-9.]+)\s*$", re.M)
 
 
@@ -67,16 +69,24 @@ def main(argv):
         print(f"bench_cost.py: no bench folders in {spec}", file=sys.stderr)
         return 1
     rows = bench_costs(spec)
-    print(f"{'bench':<12} {'ngspice runs':>12} {'reruns':>7} {'time':>14}")
+    faults = Path(argv[1]) / "faults"
+    for fault in sorted(path for path in faults.iterdir() if path.is_dir()) if faults.is_dir() else []:
+        runs = fault / "run" / "spec"
+        if runs.is_dir():
+            rows += [(f"{fault.name}/{row[0]}", *row[1:]) for row in bench_costs(runs)]
+    width = max(12, *(len(row[0]) for row in rows))
+    print(f"{'bench':<{width}} {'ngspice runs':>12} {'reruns':>7} {'time':>14}")
     for name, kind, runs, retries, cpu, wall, missing in rows:
         time = f"{cpu:9.0f} s CPU" if kind == "command" else f"{wall:8.0f} s wall"
-        print(f"{name:<12} {runs:>12} {retries:>7} {time:>14}")
+        print(f"{name:<{width}} {runs:>12} {retries:>7} {time:>14}")
         for folder in missing:
-            print(f"{'':<12} {folder}: no run count or time printed (it runs no ngspice, or it stopped early)")
+            print(f"{'':<{width}} {folder}: no run count or time printed (it runs no ngspice, or it stopped early)")
     total_cpu = sum(row[4] for row in rows)
     total_wall = sum(row[5] for row in rows)
-    print(f"{'all':<12} {sum(row[2] for row in rows):>12} {sum(row[3] for row in rows):>7} "
+    print(f"{'all':<{width}} {sum(row[2] for row in rows):>12} {sum(row[3] for row in rows):>7} "
           f"{total_cpu:9.0f} s CPU in command benches, {total_wall:.0f} s wall in deck benches")
+    print(f"{'':<{width}} {(total_cpu + total_wall) / 3600:.2f} core-hours in all, against a budget of "
+          f"{BUDGET_CORE_HOURS} (two cores within CI's 120 minutes, with room for the rest)")
     return 0
 
 

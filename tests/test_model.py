@@ -79,6 +79,17 @@ class Fold(unittest.TestCase):
         curves = curves_from([folding(temp) for temp in temps], temps)
         self.assertAlmostEqual(cts_model.dc_fold(curves), 60.0, delta=0.5)
 
+    def test_stray_point_above_the_fold(self):
+        # a stable point at 0.22 V and 9 nA at 85 C alone, above the fold at 75 C
+        def fold_at_75(temp):
+            spread = 0.01 * (1 - temp / 75.0)
+            return -(VB - 0.1) * ((VB - 0.4) ** 2 - spread) * 1e-6
+        temps = np.arange(10.0, 111.0, 5.0)
+        nets = [-(VB - 0.1) * (VB - 0.18) * (VB - 0.22) * 1e-6 if temp == 85.0 else fold_at_75(temp) for temp in temps]
+        curves = curves_from(nets, temps)
+        self.assertIsNotNone(cts_model.operating_points(curves, 85.0)[0])
+        self.assertAlmostEqual(cts_model.dc_fold(curves), 75.0, delta=0.5)
+
     def test_no_fold_in_range_fails(self):
         temps = np.arange(0.0, 51.0, 1.0)
         curves = curves_from([folding(temp) for temp in temps], temps)

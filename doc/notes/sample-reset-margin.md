@@ -7,3 +7,5 @@
 **Fix.** The injector went to 17 units: 2.43, 2.48 and 2.07 with both charges read at the lift's temperature (CI run of 2fffed4). The planted fault reset_injector_half (8.5 units) reads 1.09.
 
 **Later, on the guarded core.** The guarded core carries about 1.2 pF on VB against 2.8 pF, so the 17-unit injector lifted VB close to VDDA at the end of RST (doc/notes/core-follower-tail-timestep.md). At 12 units the reset carries 0.817 pC at 1.08 V against a lift of 0.387 pC at tt, code 12 and 78 C: a margin of 2.11 (`signoff sim signoff/cts.toml lift --corner tt --samples 0`, 2026-12-25). In the CI run of dbc0f51 the margin read 2.110 (tt), 1.949 (ss_cold, a lift of 0.433 pC) and 2.556 (ff_hot), so ss_cold is short and stands in signoff/pending; 13 units would give about 2.1 there.
+
+**Fourteen units.** Five readout copies (doc/notes/output-sink-floor.md) slowed the collapse, so the trimmed codes moved one or two codes down and their folds at 1.08 V nearer 76 C, where the lift is largest. With 13 units the lift bench at ss_cold read 0.908 pC against a lift of 0.460 pC at code 10 and 76 C, a margin of 1.971. The injector is now 14 units: 0.974 pC against 0.468 pC, a margin of 2.083 (`signoff sim signoff/cts.toml lift --corner ss_cold --samples 0`, 2026-12-26, after the fix in doc/notes/model-dc-fold-stray.md). The planted fault halves it to 7 units.
