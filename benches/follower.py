@@ -82,10 +82,7 @@ def probe_core(netlist_text):
 
 def mirror_legs(netlist_text):
     """The names of cts_core's M2 legs (xm2_<n>a), from the netlist simulated."""
-    body = re.search(r"(?ims)^\.subckt\s+cts_core\b(.*?)^\.ends", netlist_text)
-    if not body:
-        raise ProbeError("no cts_core subcircuit in the netlist")
-    legs = re.findall(r"(?im)^(xm2_\d+a)\s", body[1])
+    legs = re.findall(r"(?im)^(xm2_\d+a)\s", macro.subckt_body(netlist_text, "cts_core", ProbeError))
     if not legs:
         raise ProbeError("cts_core has no M2 leg xm2_<n>a")
     return [leg.lower() for leg in legs]

@@ -79,6 +79,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+def subckt_body(text, name, error=SimulationError):
+    """The lines of a subcircuit in a netlist's text, between .subckt and .ends."""
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)^\.ends", text)
+    if not body:
+        raise error(f"no {name} subcircuit in the netlist")
+    return body[1]
+
+
 def inline(path):
     """A project file with the project files that it includes written in. ngspice lowers the case of
     a path in sim_args, so the logic's path stays a token that simulate() replaces with a link."""
@@ -370,12 +378,9 @@ class Bench:
 
     def readout_devices(self):
         """The comparator's loop copies and sinks, by name, from the cts_output netlist simulated."""
-        text = Path(self.netlist).read_text()
-        body = re.search(r"(?ims)^\.subckt\s+cts_output\b(.*?)^\.ends", text)
-        if not body:
-            raise SimulationError("no cts_output subcircuit in the netlist")
-        copies = re.findall(r"(?im)^(xmcp\w*)\s", body[1])
-        sinks = re.findall(r"(?im)^(xmcn\w*)\s", body[1])
+        body = subckt_body(Path(self.netlist).read_text(), "cts_output")
+        copies = re.findall(r"(?im)^(xmcp\w*)\s", body)
+        sinks = re.findall(r"(?im)^(xmcn\w*)\s", body)
         if not copies or not sinks:
             raise SimulationError("cts_output has no loop copy (xmcp) or no sink (xmcn)")
         return [name.lower() for name in copies], [name.lower() for name in sinks]

@@ -93,11 +93,7 @@ def read_columns(path, count):
 
 def stack_top(bench):
     """The M3 devices whose drain is VB: their current is I1 of the reference's Fig. 2."""
-    text = Path(bench.netlist).read_text()
-    body = re.search(r"(?ims)^\.subckt\s+cts_core\b(.*?)^\.ends", text)
-    if not body:
-        raise SimulationError("no cts_core subcircuit in the netlist")
-    names = re.findall(r"(?im)^(xm3\w*)\s+vb\s", body[1])
+    names = re.findall(r"(?im)^(xm3\w*)\s+vb\s", macro.subckt_body(Path(bench.netlist).read_text(), "cts_core"))
     if not names:
         raise SimulationError("cts_core has no M3 device on VB")
     return [name.lower() for name in names]

@@ -1,6 +1,6 @@
 # Over-temperature trip macro (IHP SG13G2)
 
-An over-temperature trip macro for a general-purpose microcontroller on IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C. It raises the digital HOT flag when the die passes 85 C, and a 4-bit code trimmed at an 85 C soak sets where. The core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop collapses. The code switches a binary array of M5 units by group through T switches whose middle nodes follow VN, driven by a follower on the bias line, so that no switch leaks from VN. Every 100 us a short reset pulse lifts the loop, a comparator reads the loop current through two copies of a mirror leg on VP against a sink from the bias reference, and its output is sampled onto a cap_cmim hold capacitor that drives a current-limited inverter and a kit inverter. The trim logic (SystemVerilog) runs the successive-approximation search and drives the HOT pin. doc/datasheet.md gives the pins, the main characteristics and the trim procedure.
+An over-temperature trip macro for a general-purpose microcontroller on IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C. It raises the digital HOT flag when the die passes 85 C, and a 4-bit code trimmed at an 85 C soak sets where. The core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop collapses. The code switches a binary array of M5 units by group through T switches whose middle nodes follow VN, driven by a follower on the bias line, so that no switch leaks from VN. Every 100 us a short reset pulse lifts the loop, a comparator reads the loop current through five copies of a mirror leg on VP against a sink from the bias reference, and its output is sampled onto a cap_cmim hold capacitor that drives a current-limited inverter and a kit inverter. The trim logic (SystemVerilog) runs the successive-approximation search and drives the HOT pin. doc/datasheet.md gives the pins, the main characteristics and the trim procedure.
 
 ```
  VDDA ---+-----------------+--------------------------------+---------------- VDD
@@ -9,7 +9,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
   | cts_bias    |-------->| cts_sample    |  VHOLD   | cts_output       |       |
   | self-       |    +--->| SMP, RST pulse|--------->| CL inv, inv_1    |--+    |
   | cascode nA  |    |    | injection, Ch |<---------| current readout  |  |    |
-  | reference   |----+    +-------+-------+   VCMP   | two copies of M2 |  |HOTR
+  | reference   |----+    +-------+-------+   VCMP   | 5 copies of M2   |  |HOTR
   +------+------+  PBIAS          | reset into VB    +-------+----------+  |    |
          |                +-------v-------------------------+--+ VP  +-----v----+-----+
          +--------------->| cts_core: loop M1..M7, K array,    |     | cts_trim        |--> HOT

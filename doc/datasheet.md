@@ -4,7 +4,7 @@ IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V, -40 to 105 C. Figures are fr
 
 ## Function
 
-The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its stable operating point A, which merges with the unstable point B, and collapses towards zero current. Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. The trim code switches a binary array of M5 units by group, through T switches whose middle nodes are held at VR, a copy of VN from a follower on the bias line, so that no open switch leaks from VN. A comparator reads the loop current through three copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
+The macro raises HOT when the die is above its trimmed trip (80 to 90 C specified, trimmed at an 85 C soak). Its core is a critical temperature switch (Hagiwara et al., Critical Temperature Switch, Section II): a beta-multiplier loop in subthreshold whose MOS resistor M7 leaves strong inversion at the trip, so the loop loses its stable operating point A, which merges with the unstable point B, and collapses towards zero current. Every CLK period (10 kHz) a short current-limited reset pulse lifts the loop, which then settles for about 95 us. The trim code switches a binary array of M5 units by group, through T switches whose middle nodes are held at VR, a copy of VN from a follower on the bias line, so that no open switch leaks from VN. A comparator reads the loop current through five copies of one mirror leg on VP against a sink mirrored from the bias reference, and its output is sampled onto a cap_cmim hold capacitor at the next rising edge. A current-limited inverter and a kit inverter give HOTR, high when hot. The trim logic cts_trim registers HOTR into HOT, runs the successive-approximation search of the 4-bit code and holds the code register.
 
 ## Pins
 
