@@ -42,6 +42,10 @@ RETRY_OPTIONS = [("", 1.0), (".option method=gear", 1.0), ("", 0.7), (".option m
 # more each; at 70 ns five of those decks ran through, each 10% slower (runs of 2026-12-26).
 SEARCH_STEP_NS = 70
 
+# The power bench averages periods 2 to 4: the first starts from the DC solution, and after it the
+# supply's charge repeats each period (ten periods gave 0.5695 uA at tt, CI run of 1af1281).
+POWER_PERIODS = 4
+
 COSIM = "$ROOT/build/rtl/cts_trim.vvp"
 INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 
@@ -495,31 +499,33 @@ def bench_power(bench):
     split.write_text(inline(ROOT / "benches" / "lib" / "macro.inc").replace(
         inline(ROOT / "cells" / "cts_top.spice"), top))
     half = bench.vdd / 2
-    last = 9 * PERIOD_US + 1
+    start, stop = PERIOD_US + 5, POWER_PERIODS * PERIOD_US + 5
+    last = (POWER_PERIODS - 1) * PERIOD_US + 1
     ammeters = " ".join(f"i(v.xdut.vdda_{block})" for block in blocks)
     # the last period's phases by the sample block's own edges, each charge from the supply
-    meas = (f"meas tran q_analog integ i(vsupa) from=5u to=1005u\n"
+    meas = (f"meas tran q_analog integ i(vsupa) from={start}u to={stop}u\n"
             f"meas tran smp_end when v(xdut.xsample.smp)={half} fall=1 td={last}u\n"
             f"meas tran rst_end when v(xdut.xsample.rstb)={half} rise=1 td={last}u\n"
             f"meas tran q_period integ i(vsupa) from={last}u to={last + PERIOD_US}u\n"
             f"meas tran q_sample integ i(vsupa) from={last}u to=$&smp_end\n"
             f"meas tran q_reset integ i(vsupa) from=$&smp_end to=$&rst_end\n" +
-            "".join(f"meas tran qb_{block} integ i(v.xdut.vdda_{block}) from=5u to=1005u\n" for block in blocks))
-    found = bench.static("power", code, temp, periods=10, include=["macro_split", "code"],
+            "".join(f"meas tran qb_{block} integ i(v.xdut.vdda_{block}) from={start}u to={stop}u\n" for block in blocks))
+    found = bench.static("power", code, temp, periods=POWER_PERIODS, include=["macro_split", "code"],
                          extra_save=f"i(vsupa) {ammeters} v(xdut.xsample.smp) v(xdut.xsample.rstb)",
                          extra_meas=meas)
     # ngspice's source current is negative when it delivers
     drawn = {name: -found[name] for name in ("q_period", "q_sample", "q_reset")}
     settle = phase_charges(drawn["q_period"], drawn["q_sample"], drawn["q_reset"])
     print(f"code = {code}")
-    print(f"iavg_ua = {-found['q_analog'] / 1000e-6 * 1e6:.4f}")
+    window = (stop - start) * 1e-6
+    print(f"iavg_ua = {-found['q_analog'] / window * 1e6:.4f}")
     print(f"q_sample_pc = {drawn['q_sample'] * 1e12:.3f}")
     print(f"q_reset_pc = {drawn['q_reset'] * 1e12:.3f}")
     print(f"q_settle_pc = {settle * 1e12:.3f}")
     print(f"sample_us = {(found['smp_end'] - last * 1e-6) * 1e6:.2f}")
     print(f"reset_us = {(found['rst_end'] - found['smp_end']) * 1e6:.2f}")
     for block in blocks:
-        print(f"i_{block}_na = {found['qb_' + block] / 1000e-6 * 1e9:.2f}")
+        print(f"i_{block}_na = {found['qb_' + block] / window * 1e9:.2f}")
 
 
 def bench_powerup(bench):

@@ -27,6 +27,8 @@ CURVE_LOW_C, CURVE_HIGH_C, CURVE_STEP_C = 10.0, 110.0, 5.0
 # The effective capacitance comes from a slow ramp of VB up and down: at code 8 and the soak for the
 # search, then again at the trimmed code and its first trip, since dVN/dVB moves with the code.
 RAMP_US, RAMP_HOLD_US = 300.0, 20.0
+# a 1 us step reads C within 0.1% of a 0.1 us step at tt, in a fifth of the time (dev run of 2026-12-25)
+RAMP_STEP_US = 1.0
 
 PRINTED_CODES = (0, 8, 15)
 
@@ -124,7 +126,7 @@ def transfer_curves(bench, code, temps, tag, vdd=None):
     return cts_model.Curves(temps, vb, i1, np.maximum(i1 + net, 1e-15), vp)
 
 
-def capacitance(bench, code, vdd=None, tag="", temp=SOAK_C, step_us=0.1):
+def capacitance(bench, code, vdd=None, tag="", temp=SOAK_C, step_us=RAMP_STEP_US):
     """C of VB with VN riding on it: the source current of a ramp up less that of the ramp down."""
     vdd = bench.vdd if vdd is None else vdd
     top = vdd - VB_MARGIN

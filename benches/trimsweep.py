@@ -48,8 +48,6 @@ EDGE_STEP_C, CARRY_STEP_C = 0.05, 0.006
 
 # C of VB is read at codes 0, 7, 8 and 15, at the expected trip, and again where the trip lands further
 # away. It moves 15% from code 0 to 15 and 0.3% from 69 to 73 C (code 0, tt; dev runs of 2026-12-25).
-# A 1 us step gives the model bench's 0.1 us ramp's C to 0.1% at tt, in a fifth of the time.
-RAMP_STEP_US = 1.0
 RAMP_RETRY_C = 8.0
 
 # RST ends 6 us after the start at tt (CLK at 1 us, 2.3 us on, 2.5 us wide), 2.8 us wide at ss_cold
@@ -73,6 +71,7 @@ def fold_side(below, above):
     0 between them, 1 above, -1 below. A lone point above two is the collapsed loop if it carries
     less than their geometric mean; a lone point at each is point A of a loop that starts by itself
     (cold) if it carries more than ALIVE_A, else the collapsed loop."""
+    below, above = cts_model.merge_collapsed([], below)[1], cts_model.merge_collapsed([], above)[1]
     if not below or not above:
         raise SimulationError("a lattice point without a stable point")
     if len(above) > 1:
@@ -266,7 +265,7 @@ class Sweep:
             temp = float(round(temp))
             if (code, temp) not in self.caps:
                 self.caps[code, temp] = model.capacitance(self.bench, code, tag=f"_{code}_{temp:.0f}", temp=temp,
-                                                          step_us=RAMP_STEP_US)
+                                                          step_us=model.RAMP_STEP_US)
             self.read[code] = self.caps[code, temp]
             cap_vb, cap = self.read[code]
         else:

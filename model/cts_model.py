@@ -141,11 +141,33 @@ def crossings(vb, net):
 COLLAPSED_FACTOR = 2
 
 
+# Point A lies 0.3 V or more above the collapsed loop. At ss_cold a DC sweep near 0 V once split the
+# collapsed loop into two stable points at 9 and 22 mV, both under 0.1 nA, with an unstable one
+# between (planted K-array fault, CI run of 1af1281): stable points within COLLAPSED_SPAN_V of the
+# lowest are one collapsed state.
+COLLAPSED_SPAN_V = 0.05
+
+
+def merge_collapsed(points_b, points):
+    """Stable points (VB, current) within COLLAPSED_SPAN_V of the lowest taken as one, the one that
+    carries most, and the unstable points among them dropped."""
+    if len(points) < 2:
+        return points_b, points
+    lowest = min(volts for volts, _ in points)
+    near = [point for point in points if point[0] - lowest <= COLLAPSED_SPAN_V]
+    if len(near) < 2:
+        return points_b, points
+    top = max(volts for volts, _ in near)
+    kept = max(near, key=lambda point: point[1])
+    return ([volts for volts in points_b if volts > top],
+            sorted([kept] + [point for point in points if point[0] - lowest > COLLAPSED_SPAN_V]))
+
+
 def stable_points(curves, temp):
-    """Falling crossings of the net current, with the loop current at each."""
+    """Falling crossings of the net current, with the loop current at each; unstable crossings first."""
     i1, i2, _ = curves.at(temp)
     points_b, points_a = crossings(curves.vb, i2 - i1)
-    return points_b, [(volts, float(np.interp(volts, curves.vb, i1))) for volts in points_a]
+    return merge_collapsed(points_b, [(volts, float(np.interp(volts, curves.vb, i1))) for volts in points_a])
 
 
 def collapsed_current(curves):

@@ -73,6 +73,17 @@ class OperatingPoints(unittest.TestCase):
         self.assertIsNone(point_b)
 
 
+class CollapsedSplit(unittest.TestCase):
+    def test_split_near_zero_is_one_state(self):
+        # stable at 9 and 22 mV with an unstable crossing between, as a DC sweep read them at ss_cold
+        points_b, points = cts_model.merge_collapsed([0.012, 0.3], [(0.009, 1.2e-12), (0.022, 30e-12), (0.45, 40e-9)])
+        self.assertEqual(points_b, [0.3])
+        self.assertEqual(points, [(0.022, 30e-12), (0.45, 40e-9)])
+
+    def test_far_points_kept(self):
+        self.assertEqual(cts_model.merge_collapsed([0.3], [(0.02, 1e-10), (0.45, 4e-8)]), ([0.3], [(0.02, 1e-10), (0.45, 4e-8)]))
+
+
 class Fold(unittest.TestCase):
     def test_known_fold(self):
         temps = np.arange(0.0, 101.0, 1.0)

@@ -70,6 +70,12 @@ class FoldSide(unittest.TestCase):
     def test_loop_that_starts_by_itself(self):
         self.assertEqual(trimsweep.fold_side([self.ALIVE], [self.ALIVE]), 1)
 
+    def test_collapsed_loop_split_near_zero(self):
+        # stable points at 9 and 22 mV, both collapsed, as a DC sweep read them at ss_cold
+        split = [(0.009, 1.2e-12), (0.022, 30e-12)]
+        self.assertEqual(trimsweep.fold_side([self.COLLAPSED, self.ALIVE], split), 0)
+        self.assertEqual(trimsweep.fold_side(split, [(0.015, 20e-12)]), -1)
+
     def test_no_stable_point_fails(self):
         with self.assertRaises(SimulationError):
             trimsweep.fold_side([], [self.COLLAPSED])
