@@ -39,7 +39,8 @@ RETRY_OPTIONS = [("", 1.0), (".option method=gear", 1.0), ("", 0.7), (".option m
 
 # The trim search's largest step. At 100 ns 6 of the 24 searches of the CI run of dbc0f51 stopped on
 # "Timestep too small" at 501 or 801 us (ss_cold, and three tt samples), costing half a search or
-# more each; at 70 ns five of those decks ran through, each 10% slower (runs of 2026-12-26).
+# more each; at 70 ns five of its search decks, three of them among those, ran through, each 10%
+# slower (runs of 2026-12-26).
 SEARCH_STEP_NS = 70
 
 # The power bench averages periods 2 to 4: the first starts from the DC solution, and after it the

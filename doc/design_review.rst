@@ -530,9 +530,9 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        channel sits on VN while closed are 0.15u/0.13u
      - follower bench (rows follower_phase_margin and follower_startup_collapse); the trim
        sweep's DC folds at three corners; readout_collapse_margin at ff_hot
-     - follower phase margin 74.4, 73.5 and 84.6 degrees; sink over the copies after a collapsed
-       start-up 205.5, 653.3 and 38.4 (tt, ss_cold, ff_hot; single runs after the CI run of dbc0f51
-       mended the bench's tail probe); readout_collapse_margin 38.7 at ff_hot; trip 85, 84 and 85 C
+     - follower phase margin 74.4, 73.5 and 84.5 degrees; sink over the five copies after a
+       collapsed start-up 121.1, 374.5 and 22.9 (tt, ss_cold, ff_hot); readout_collapse_margin
+       23.3 at ff_hot; trip 85, 85 and 84 C (CI run of b67c623)
    * - R20
      - The trim sweep read DC folds, which lay 10 to 29 C below the reset-and-sample trips, so its
        span rows read the wrong figure
@@ -541,16 +541,17 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        fitted in the same run, with its DC fold beside it and the transistors' trip at codes 0, 7,
        8 and 15 at the nominal corners
      - trimsweep bench; row trimsweep_model_error
-     - trim sweep of the CI run of dbc0f51: codes 0 and 15 at 65 and 92 C (tt) and 64 and 92 C
-       (ff_hot) on transistors, DC folds 60.4 and 86.3 C (tt); ss_cold in a single run after the
-       bench's window mend (README)
+     - trim sweep of the CI run of b67c623: codes 0 and 15 at 67 and 94 C (tt), 69 and 95 C
+       (ss_cold) and 67 and 94 C (ff_hot) on transistors, DC folds 60.4 and 86.3 C (tt)
    * - R21
      - A trip that the settle limits moves with the reset period, and the MCU's clock may differ
        from the tester's by 10%
      - Medium
      - A printed figure: the model's trimmed trip for a period 10% longer and shorter
      - stretch row clock_period (model bench)
-     - 0.75, 0.80 and 0.65 C (tt, ss_cold, ff_hot; model bench, CI run of dbc0f51)
+     - 1.15, 1.15 and 1.10 C (tt, ss_cold, ff_hot; model bench, CI run of b67c623), over the
+       stretch row's 1 C since five readout copies raised the fold offset; 0.65 to 0.80 C with three
+       (signoff/pending, clock_period_stretch)
    * - R22
      - The macro's trip, hold and supply run on the core's schematic, not its extraction
      - Medium
@@ -565,8 +566,8 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - The design's budget is 0.54 uA at tt and 27 C, 10% under the row; the loop takes what the
        collapse needs
      - power bench, with its breakdown by block
-     - 0.5802 uA at tt: met against the row, 40 nA over the design's 0.54 uA
-       (doc/notes/power-guarded-core.md)
+     - 0.5703 uA at tt, periods 2 to 4 (CI run of b67c623): met against the row, 30 nA over the
+       design's 0.54 uA (doc/notes/power-guarded-core.md)
    * - R24
      - A 2 C fold offset is out of reach of the named levers within the power row
      - Medium
@@ -574,8 +575,9 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        pending with its best figure
      - sixth sizing round (doc/notes/sizing-6-fold-offset.md), three or more candidates through
        the model bench at every corner
-     - offset 4.98, 4.71 and 4.39 C on transistors; thirteen candidates recorded; 2 C judged out
-       of reach (signoff/pending)
+     - offset 6.95, 7.54 and 7.42 C on transistors with five readout copies (CI run of b67c623),
+       4.98, 4.71 and 4.39 C with three; thirteen candidates recorded; 2 C judged out of reach
+       (signoff/pending)
    * - R25
      - With a large offset the trimmed code has no point A at 70 C, where loop_floor reads the
        loop
@@ -583,8 +585,8 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - The trimmed code's DC fold at 75 C or above at every corner, which caps the offset near
        10 C
      - trip bench (fold beside the trip); row loop_floor
-     - trimmed folds 80.0, 79.3 and 80.6 C; loop_floor 101.9, 95.4 and 100.8 nA (CI run of
-       dbc0f51)
+     - trimmed folds 78.05, 77.46 and 76.58 C; loop_floor 93.4, 87.7 and 84.6 nA (CI run of
+       b67c623)
    * - R26
      - CI with the extracted guarded core and transistor trips in every sample would take 1.5 to
        2.5 hours
@@ -592,19 +594,20 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - Transistor trips at the nominal corners only, the model alone in mismatch samples; the trip
        search from the fold plus that corner's measured offset; the cost table printed
      - scripts/bench_cost.py in CI
-     - the CI run of dbc0f51: 15,543 s of CPU in the command benches (trim sweep 5,406 s, trip
-       3,877 s, trim 1,939 s), 4.3 core-hours, and 34 minutes of its sign-off on 8 cores: over the
-       3.3 core-hour budget and the 30-minute aim (signoff/pending, ci_cost)
+     - the CI run of b67c623: 16,874 s of CPU with the planted faults (trim sweep 4,422 s, trip
+       3,102 s, trim 2,042 s, K-array fault 1,848 s), 4.69 core-hours, and 52 minutes on 8 cores:
+       over the 3.3 core-hour budget and the 30-minute aim (signoff/pending, ci_cost;
+       doc/notes/ci-cost.md)
    * - R27
      - On the 1 C grid a small positive step reads 0, and so does a reversed one
      - Medium
      - The model bisects each code's reset-and-sample edge to 0.05 C, finer at the carry
      - row min_step over 8 samples
-     - carry step 1.53 to 1.96 C in all 8 samples (row min_step met)
+     - carry step 1.53 to 1.95 C in all 8 samples (row min_step met, CI run of b67c623)
    * - R28
      - The model's capacitance was read at one code, which put code 0 2 C off at ss_cold
      - Medium
      - The capacitance read at each code that a row uses, and the model held to the transistors
        at codes 0, 7, 8 and 15
      - trimsweep's model-against-transistor differences (row trimsweep_model_error)
-     - 1 C at tt and ff_hot (row sweep_model_agreement, CI run of dbc0f51)
+     - 1, 1 and 0 C at tt, ss_cold and ff_hot (row sweep_model_agreement, CI run of b67c623)

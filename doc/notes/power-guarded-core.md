@@ -9,3 +9,5 @@
 With the readout of two copies against a sixth of a unit, K1 drew 0.551 uA. The bias floor then asked for the sink of 3/5 of a unit back, against three copies (the comparator sink may not run below 20 nA at 105 C), and the output went from 38 to 61 nA; the reset injector went from 17 to 12 units (doc/notes/core-follower-tail-timestep.md). The macro then draws 0.580 uA at tt and 27 C with its trimmed code 12: 427 nA in the core, 72 nA in the bias, 61 nA in the output and 21 nA in the sample block (`signoff sim signoff/cts.toml power --corner tt --samples 0`, 2026-12-25; the CI run named in the README gives the figure of record).
 
 That meets the row, 3% under its 0.6 uA, but is 40 nA over the design's own budget of 0.54 uA (architecture, Budgets). A core with 140 M6 units (L1) trims to code 12 at every corner with the same offset and about 4% less loop current, but its code-15 DC fold came to 85.3 to 85.6 C in the model against the 85 C of the drawn core's row fold_code15, and it would take the highest code's trip further from span_3sigma_high, so K1 was kept. The loop's current at 27 C is the lever left: it is set by how far 27 C lies below a fold at 78 C, and a fold offset within budget needs that current near the fold.
+
+**Later, five copies.** With five readout copies and a 14-unit injector the macro trims to codes 11, 10 and 10, one or two codes lower, and draws 0.5703 uA at tt, averaged over periods 2 to 4 (CI run of b67c623): the core 416 nA, the output 61 nA, the bias 72 nA and the sample block 22 nA. The lower code puts fewer array units in, which gives back more loop current than the two extra injector units take; the copies add none, as the sink limits their current once they win.
