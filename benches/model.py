@@ -41,10 +41,10 @@ WAVES = ("v(xdut.vb)", "v(xdut.vcmp)", "v(xdut.vhold)", "v(hotr)")
 LOW_SUPPLY = 1.08
 
 # Yield record: chips drawn about the corner's model trips with the untrimmed mismatch sigma of
-# the middle code (2.45 C, 8 samples at tt, CI run of 4afa13f) and a size error of each array unit,
+# the middle code (2.66 C, 8 samples at tt, CI run of b67c623) and a size error of each array unit,
 # which is assumed, not measured.
 YIELD_CHIPS, YIELD_SEED = int(os.environ.get("MODEL_YIELD_CHIPS", "200")), 1
-MISMATCH_SIGMA_C, UNIT_SIGMA = 2.45, 0.05
+MISMATCH_SIGMA_C, UNIT_SIGMA = 2.66, 0.05
 TRIP_WINDOW = (80.0, 90.0)
 
 # supplies as in benches/lib/macro.inc

@@ -85,9 +85,9 @@ Points A and B are the crossings of the two curves, and the DC fold is where the
 | Code 8: DC fold, model's trip | 72.58 C, 79 C | 73.95 C, 81 C | 72.85 C, 80 C |
 | Code 15: DC fold, model's trip | 86.33 C, 93 C | 87.42 C, 94 C | 87.07 C, 94 C |
 
-The trips of codes 0, 8 and 15 use the capacitance read at code 8 and the soak; the trimmed code's uses its own. The trim-yield record of 1,000 model chips a corner (`make yield`, doc/notes/model-yield.md) was made on the first cut and is not yet redone for the guarded core. The trim sweep uses the same model at every code, on a 2.5 C lattice of transfer curves around each code's fold and trip, with C read at codes 0, 7, 8 and 15 and bisecting each edge to 0.05 C (0.006 C at the carry).
+The trips of codes 0, 8 and 15 use the capacitance read at code 8 and the soak; the trimmed code's uses its own. The trim-yield record of 1,000 model chips a corner (`make yield`, doc/notes/model-yield.md, 2026-12-26) trims every chip to 83 to 85 C at each corner. The trim sweep uses the same model at every code, on a 2.5 C lattice of transfer curves around each code's fold and trip, with C read at codes 0, 7, 8 and 15 and bisecting each edge to 0.05 C (0.006 C at the carry).
 
-doc/bistability.png: points A and B of the trimmed code at tt against temperature, from the model bench's curves of the CI run of b67c623, with the trip of the model and of the transistors. doc/period.png: the second period of the transistor runs one degree below and at the trip at tt, with the model's VB beside them (same run). Both are drawn by scripts/plot_model.py (`make plots`). doc/trim_yield.png is the first cut's 1,000-chip record and is not yet redrawn.
+doc/bistability.png: points A and B of the trimmed code at tt against temperature, from the model bench's curves of the CI run of b67c623, with the trip of the model and of the transistors. doc/period.png: the second period of the transistor runs one degree below and at the trip at tt, with the model's VB beside them (same run). Both are drawn by scripts/plot_model.py (`make plots`). doc/trim_yield.png: the trimmed trips of the 1,000 model chips at each corner, from that record, drawn by scripts/plot_model.py yield.
 
 ![Operating points of the loop](bistability.png)
 
@@ -118,4 +118,4 @@ The core is drawn by layout/cts_core.py with the kit's PCells: the K units of M5
 
 ## Not yet characterised
 
-The macro on the extracted core (signoff/pending, core_extracted), and the trim-yield record and its plot on the guarded core.
+The macro on the extracted core (signoff/pending, core_extracted).
