@@ -29,7 +29,8 @@ xout vdda vdd 0 pbias vp vcmp vhold hotr cts_output
 .save @n.xsmp.xmt2.nsg13_lv_pmos[ids]
 .control
 set num_threads=1
-tran 10n 310u 0 100n
+* largest step 70 ns: at 100 ns the ss_cold run stopped on vdda (doc/notes/sample-reset-timestep.md)
+tran 10n 310u 0 70n
 meas tran vsup find v(vdda) at=1u
 let hv=vsup/2
 * first period: the lift from the collapsed loop

@@ -472,7 +472,7 @@ below, and is built in the third round (below).
      - M7 as four strings of 32 units (folds within 1 C of one string, fifth round), M3 as two
        parallel strings of two 0.6u/13u
      - rows trip_mismatch, span_3sigma_low and span_3sigma_high
-     - built: M7 of three strings of 32 (three, not four, for the power row), M3 of two strings of two; trip sigma 2.66 C at the middle code, 8 samples at tt (CI run of dbc0f51)
+     - built: M7 of three strings of 32 (three, not four, for the power row), of 31 since the seventh sizing round, M3 of two strings of two; trip sigma 2.66 C at the middle code, 8 samples at tt (CI run of dbc0f51)
    * - G3
      - The follower's 30 nA tail and 8 nA more in the loop put bias, core and readout at 422
        against 384 nA at code 7 (tt, 27 C): about 0.50 uA in all, over the 0.45 uA design budget
@@ -530,9 +530,9 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        channel sits on VN while closed are 0.15u/0.13u
      - follower bench (rows follower_phase_margin and follower_startup_collapse); the trim
        sweep's DC folds at three corners; readout_collapse_margin at ff_hot
-     - follower phase margin 74.4, 73.5 and 84.5 degrees; sink over the five copies after a
-       collapsed start-up 121.1, 374.5 and 22.9 (tt, ss_cold, ff_hot); readout_collapse_margin
-       23.3 at ff_hot; trip 85, 85 and 84 C (CI run of b67c623)
+     - follower phase margin 74.7, 73.6 and 86.5 degrees; sink over the five copies after a
+       collapsed start-up 118.1, 371.3 and 21.8 (tt, ss_cold, ff_hot); readout_collapse_margin
+       22.5 at ff_hot; trip 85, 84 and 84 C (CI run of 8a3e655)
    * - R20
      - The trim sweep read DC folds, which lay 10 to 29 C below the reset-and-sample trips, so its
        span rows read the wrong figure
@@ -541,15 +541,15 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        fitted in the same run, with its DC fold beside it and the transistors' trip at codes 0, 7,
        8 and 15 at the nominal corners
      - trimsweep bench; row trimsweep_model_error
-     - trim sweep of the CI run of b67c623: codes 0 and 15 at 67 and 94 C (tt), 69 and 95 C
-       (ss_cold) and 67 and 94 C (ff_hot) on transistors, DC folds 60.4 and 86.3 C (tt)
+     - trim sweep of the CI run of 8a3e655: codes 0 and 15 at 71 and 98 C (tt), 72 and 99 C
+       (ss_cold) and 71 and 99 C (ff_hot) on transistors, DC folds 63.5 and 90.3 C (tt)
    * - R21
      - A trip that the settle limits moves with the reset period, and the MCU's clock may differ
        from the tester's by 10%
      - Medium
      - A printed figure: the model's trimmed trip for a period 10% longer and shorter
      - stretch row clock_period (model bench)
-     - 1.15, 1.15 and 1.10 C (tt, ss_cold, ff_hot; model bench, CI run of b67c623), over the
+     - 1.15, 1.10 and 1.05 C (tt, ss_cold, ff_hot; model bench, CI run of 8a3e655), over the
        stretch row's 1 C since five readout copies raised the fold offset; 0.65 to 0.80 C with three
        (signoff/pending, clock_period_stretch)
    * - R22
@@ -566,7 +566,7 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - The design's budget is 0.54 uA at tt and 27 C, 10% under the row; the loop takes what the
        collapse needs
      - power bench, with its breakdown by block
-     - 0.5703 uA at tt, periods 2 to 4 (CI run of b67c623): met against the row, 30 nA over the
+     - 0.5724 uA at tt, periods 2 to 4 (CI run of 8a3e655): met against the row, 32 nA over the
        design's 0.54 uA (doc/notes/power-guarded-core.md)
    * - R24
      - A 2 C fold offset is out of reach of the named levers within the power row
@@ -575,7 +575,7 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
        pending with its best figure
      - sixth sizing round (doc/notes/sizing-6-fold-offset.md), three or more candidates through
        the model bench at every corner
-     - offset 6.95, 7.54 and 7.42 C on transistors with five readout copies (CI run of b67c623),
+     - offset 7.03, 6.61 and 7.12 C on transistors with five readout copies (CI run of 8a3e655),
        4.98, 4.71 and 4.39 C with three; thirteen candidates recorded; 2 C judged out of reach
        (signoff/pending)
    * - R25
@@ -585,8 +585,8 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - The trimmed code's DC fold at 75 C or above at every corner, which caps the offset near
        10 C
      - trip bench (fold beside the trip); row loop_floor
-     - trimmed folds 78.05, 77.46 and 76.58 C; loop_floor 93.4, 87.7 and 84.6 nA (CI run of
-       b67c623)
+     - trimmed folds 77.97, 77.39 and 76.88 C; loop_floor 93.8, 88.4 and 85.9 nA (CI run of
+       8a3e655)
    * - R26
      - CI with the extracted guarded core and transistor trips in every sample would take 1.5 to
        2.5 hours
@@ -603,11 +603,11 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - Medium
      - The model bisects each code's reset-and-sample edge to 0.05 C, finer at the carry
      - row min_step over 8 samples
-     - carry step 1.53 to 1.95 C in all 8 samples (row min_step met, CI run of b67c623)
+     - carry step 1.57 to 1.99 C in all 8 samples (row min_step met, CI run of 8a3e655)
    * - R28
      - The model's capacitance was read at one code, which put code 0 2 C off at ss_cold
      - Medium
      - The capacitance read at each code that a row uses, and the model held to the transistors
        at codes 0, 7, 8 and 15
      - trimsweep's model-against-transistor differences (row trimsweep_model_error)
-     - 1, 1 and 0 C at tt, ss_cold and ff_hot (row sweep_model_agreement, CI run of b67c623)
+     - 1, 1 and 0 C at tt, ss_cold and ff_hot (row sweep_model_agreement, CI run of 8a3e655)

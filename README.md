@@ -21,31 +21,31 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit b67c623 (2026-12-26; build/signoff/cts/spec/values.csv). That run was green: SIGNOFF PASS on signoff/cts_core.toml and SIGNOFF OPEN on signoff/cts.toml, whose open rows are fold_offset and span_3sigma_high (signoff/pending). Every macro figure is on the schematic of the guarded core, with five readout copies and a 14-unit reset injector. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. The three planted faults of signoff/cts.toml were caught, the K-array fault by trim_step (largest steps 4.35, 4.30 and 4.55 C at tt, ss_cold and ff_hot), the injector fault by reset_margin (1.155, 1.074 and 1.384) and the logic fault by logic_bench, and so was the layout fault of signoff/cts_core.toml. The run took 52 minutes on 8 cores and 4.69 core-hours of CPU in its benches and faults, over the 30 minutes and the 3.3 core-hours that CI aims at; on a 2-core machine it would need about 145 minutes (signoff/pending, ci_cost; doc/notes/ci-cost.md).
+The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 8a3e655 (2026-12-26; build/signoff/cts/spec/values.csv), on the core with M7 as three strings of 31 (doc/notes/sizing-7-window-lift.md). In that run the phases deck stopped on "Timestep too small" at ss_cold, so reset_width and phase_gap gave no value there and the run ended SIGNOFF ERROR on signoff/cts.toml; the deck now takes a 70 ns largest step, and those two rows come from that run's three phases decks with the new step, run by hand (doc/notes/sample-reset-timestep.md). Every other row of signoff/cts.toml passed or stands in signoff/pending (fold_offset), and signoff/cts_core.toml ended SIGNOFF PASS. The last whole `.ci/run` that ended green is that of b67c623, the same macro with M7 strings of 32. Every macro figure is on the schematic of the guarded core, with five readout copies and a 14-unit reset injector. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. FAULTS_SENTENCE COST_SENTENCE
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt | trimmed trip, reset and sample | 80 to 90 C, tt only | 85 C (code 11) | | | met |
-| trip | trimmed trip, reset and sample | 80 to 90 C | 85 C (code 11) | 85 C (code 10) | 84 C (code 10) | met |
-| trip_mismatch | trimmed trip, 8 samples at tt | 80 to 90 C | 84 to 86 C | | | met |
-| trip_stretch | trimmed trip | 82 to 88 C, stretch | 85 C | 85 C | 84 C | stretch, met |
+| function_tt | trimmed trip, reset and sample | 80 to 90 C, tt only | 85 C (code 9) | | | met |
+| trip | trimmed trip, reset and sample | 80 to 90 C | 85 C (code 9) | 84 C (code 8) | 84 C (code 8) | met |
+| trip_mismatch | trimmed trip, 8 samples at tt | 80 to 90 C | 85 to 86 C | | | met |
+| trip_stretch | trimmed trip | 82 to 88 C, stretch | 85 C | 84 C | 84 C | stretch, met |
 | hold | HOT high from the trip up to | at least 105 C | 105 C | 105 C | 105 C | met |
 | recovery | reads cool after start with VB at 0 V, 70 C | at most 200 us | 101.49 us | 101.45 us | 101.47 us | met |
 | trim_search | search against the exhaustive sweep, 85 C | at most 1 code | 0 | 0 | 0 | met |
-| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 0 C | 1 C | 1 C | met |
+| supply | trimmed trip shift, 1.08 to 1.32 V | at most 3 C | 0 C | 0 C | 0 C | met |
 | bias_floor | least bias or output branch, 105 C | at least 20 nA | 27.38 nA | 23.02 nA | 33.37 nA | met |
-| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 93.44 nA | 87.69 nA | 84.62 nA | met |
-| power | average VDDA current, 27 C, periods 2 to 4 | at most 0.6 uA, tt only | 0.5703 uA | | | met |
+| loop_floor | least loop branch, 70 C, trimmed | at least 20 nA | 93.82 nA | 88.40 nA | 85.93 nA | met |
+| power | average VDDA current, 27 C, periods 2 to 4 | at most 0.6 uA, tt only | 0.5724 uA | | | met |
 | startup | bias settled after a ramp from zero | at most 100 us | 7.24 us | 9.09 us | 4.26 us | met |
-| trim_step | largest step (model) | at most 3 C | 2.25 C | 2.15 C | 2.35 C | met |
-| trim_span_low | lowest-code trip (transistors) | at most 85 C | 67 C | 69 C | 67 C | met |
-| trim_span_high | highest-code trip (transistors) | at least 85 C | 94 C | 95 C | 94 C | met |
-| trim_step_mismatch | carry step, 8 samples at tt (model) | at most 3 C | 1.53 to 1.95 C | | | met |
-| trim_span_low_mismatch | lowest-code trip, 8 samples (model) | at most 85 C | 61.9 to 69.8 C | | | met |
-| trim_span_high_mismatch | highest-code trip, 8 samples (model) | at least 85 C | 87.5 to 96.5 C | | | met |
-| untrimmed | middle-code trip (model) | stretch | 79.0 C | 80.4 C | 79.5 C | printed |
-| untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 2.66 C | | | printed |
-| model_agreement | model's trimmed trip against the transistors' trip of the same code | at most 2 C | 0 C | 1 C | 0 C | met |
+| trim_step | largest step (model) | at most 3 C | 2.35 C | 2.25 C | 2.45 C | met |
+| trim_span_low | lowest-code trip (transistors) | at most 85 C | 71 C | 72 C | 71 C | met |
+| trim_span_high | highest-code trip (transistors) | at least 85 C | 98 C | 99 C | 99 C | met |
+| trim_step_mismatch | carry step, 8 samples at tt (model) | at most 3 C | 1.57 to 1.99 C | | | met |
+| trim_span_low_mismatch | lowest-code trip, 8 samples (model) | at most 85 C | 65.1 to 73.1 C | | | met |
+| trim_span_high_mismatch | highest-code trip, 8 samples (model) | at least 85 C | 91.6 to 100.7 C | | | met |
+| untrimmed | middle-code trip (model) | stretch | 82.6 C | 83.8 C | 83.5 C | printed |
+| untrimmed_sigma | middle-code trip, sigma of 8 samples | stretch | 2.62 C | | | printed |
+| model_agreement | model's trimmed trip against the transistors' trip of the same code | at most 2 C | 0 C | 0 C | 0 C | met |
 | model_yield | model chips trimmed into 80 to 90 C, 200 a corner | stretch | 100% | 100% | 100% | printed |
 | core_area | core bounding box | stretch | 17,707 um2 (signoff/cts_core.toml) | | | printed |
 | logic_bench | failures of cts_trim around 409 model chips, 1227 searches | 0 | 0 | | | met |
@@ -54,26 +54,26 @@ The figures come from the `signoff run` inside `.ci/run` on a clean clone of com
 | flow_setup | worst setup slack, slow and fast, 5% derate | at least 0 ns | 8.7429 ns | | | met |
 | flow_hold | worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1165 ns | | | met |
 | powerup_75c (project) | HOT after power-up at 75 C before code_load | at most 0 | 0 | 0 | 0 | met |
-| fold_offset (project) | reset-and-sample trip less the DC fold | at most 2 C | 6.95 C | 7.54 C | 7.42 C | pending, out of reach |
+| fold_offset (project) | reset-and-sample trip less the DC fold | at most 2 C | 7.03 C | 6.61 C | 7.12 C | pending, out of reach |
 | hysteresis (project) | reads cool 1 C below the trip, started hot | 1 | 1 | 1 | 1 | met |
 | hysteresis_low_supply (project) | the same at 1.08 V below its fold | 1 | 1 | 1 | 1 | met |
-| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 3.160 | 3.697 | 2.298 | met |
-| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 121.0 | 394.5 | 23.29 | met |
-| reset_width (project) | RST pulse | at most 5 us | 2.57 us | 2.93 us | 2.11 us | met |
-| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.5 ns | 16.0 ns | 16.4 ns | met |
-| reset_margin (project) | reset charge at 1.08 V over the lift 1 C below the trimmed fold (model bench) | at least 2 | 2.235 | 2.082 | 2.677 | met |
-| clock_period (project) | model's trimmed trip moved by a period 10% longer or shorter | at most 1 C, stretch | 1.15 C | 1.15 C | 1.10 C | printed, missed (signoff/pending, clock_period_stretch) |
-| min_step (project) | carry step, 8 samples at tt (model) | above 0 C | 1.53 to 1.95 C | | | met |
-| span_3sigma_low (project) | code-0 trip plus 3 sigma, 8 samples (model) | at most 85 C | 73.6 C | 75.0 C | 74.5 C | met |
-| span_3sigma_high (project) | code-15 trip less 3 sigma, 8 samples (model) | at least 85 C | 83.8 C | 85.4 C | 83.6 C | pending: tt, ff_hot |
+| readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 3.078 | 3.670 | 2.305 | met |
+| readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 118.5 | 391.0 | 22.49 | met |
+| reset_width (project) | RST pulse | at most 5 us | 2.57 us | 2.94 us | 2.11 us | met (single runs, below) |
+| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.4 ns | 16.0 ns | 16.4 ns | met (single runs, below) |
+| reset_margin (project) | reset charge at 1.08 V over the lift 1 C below the trimmed fold (model bench) | at least 2 | 2.256 | 2.086 | 2.649 | met |
+| clock_period (project) | model's trimmed trip moved by a period 10% longer or shorter | at most 1 C, stretch | 1.15 C | 1.10 C | 1.05 C | printed, missed (signoff/pending, clock_period_stretch) |
+| min_step (project) | carry step, 8 samples at tt (model) | above 0 C | 1.57 to 1.99 C | | | met |
+| span_3sigma_low (project) | code-0 trip plus 3 sigma, 8 samples (model) | at most 85 C | 76.5 C | 77.7 C | 77.8 C | met |
+| span_3sigma_high (project) | code-15 trip less 3 sigma, 8 samples (model) | at least 85 C | 87.9 C | 89.1 C | 88.1 C | met |
 | sweep_model_agreement (project) | model against transistors, codes 0, 7, 8 and 15 | at most 2 C | 1 C | 1 C | 0 C | met |
-| follower_phase_margin (project) | VR follower's least phase margin, codes 0 and 15 | at least 45 deg | 74.4 deg | 73.5 deg | 84.5 deg | met |
-| follower_startup_collapse (project) | sink over the copies after a start-up with the loop collapsed, 105 C | at least 2 | 121.1 | 374.5 | 22.91 | met |
-| fold_code15 (cts_core.toml) | code-15 DC fold on the extracted core | at least 85 C | 86.3 C | 87.5 C | 87.1 C | met |
+| follower_phase_margin (project) | VR follower's least phase margin, codes 0 and 15 | at least 45 deg | 74.7 deg | 73.6 deg | 86.5 deg | met |
+| follower_startup_collapse (project) | sink over the copies after a start-up with the loop collapsed, 105 C | at least 2 | 118.1 | 371.3 | 21.76 | met |
+| fold_code15 (cts_core.toml) | code-15 DC fold on the extracted core | at least 85 C | 90.4 C | 91.2 C | 91.5 C | met |
 
 The trip rows read the whole macro on transistors with cts_trim in d_cosim. The trim sweep's rows are reset-and-sample trips: at each nominal corner the real-number model, fitted in the same run from block simulations, gives every code's trip with its DC fold beside it, and the transistors give codes 0, 7, 8 and 15, which also make the span's ends; in a mismatch sample the model alone gives codes 0, 7, 8 and 15, so the step rows there judge the carry step from code 7 to 8, the step that mismatch moves most. The 3-sigma span rows solve codes 0 and 15 alone.
 
-The core is the guarded core of the third design review (doc/design_review.rst, R19 to R28): its array switches keep their leakage off VN, which on the first cut had made the fold and put ff_hot out of the window (doc/notes/core-switch-leakage.md). The sixth sizing round (doc/notes/sizing-6-fold-offset.md) cut the capacitance that VB carries near the fold from 2.26 to about 1.2 pF, which took the reset-and-sample trip from 24 to 31 C above the DC fold down to about 5 C. Five readout copies, which the readout's fold margin needs at ff_hot, put 32 um2 more gate on VP and took the offset to 7 to 7.5 C, still inside the design's 10 C budget: the trimmed code's fold lies at 76.6 to 78.1 C at every corner (doc/notes/output-sink-floor.md). The project row fold_offset keeps its 2 C and is out of reach of the named levers (signoff/pending). The larger offset moves the trimmed trip by 1.1 to 1.15 C for a period 10% longer or shorter, over the 1 C of the stretch row clock_period. The price of the core is power, 0.57 uA of the 0.6 uA row (doc/notes/power-guarded-core.md), and the trip's mismatch, which leaves the highest code about 1.4 C short of its 3-sigma row at tt and ff_hot (signoff/pending). The settings tried are in the sizing rounds of doc/notes/sizing-levers.md, with the curves in doc/trim_span.png.
+The core is the guarded core of the third design review (doc/design_review.rst, R19 to R28): its array switches keep their leakage off VN, which on the first cut had made the fold and put ff_hot out of the window (doc/notes/core-switch-leakage.md). The sixth sizing round (doc/notes/sizing-6-fold-offset.md) cut the capacitance that VB carries near the fold from 2.26 to about 1.2 pF, which took the reset-and-sample trip from 24 to 31 C above the DC fold down to about 5 C. Five readout copies, which the readout's fold margin needs at ff_hot, put 32 um2 more gate on VP and took the offset to about 7 C, still inside the design's 10 C budget: the trimmed code's fold lies at 76.9 to 78.0 C at every corner (doc/notes/output-sink-floor.md). The seventh round lifted the window 4 to 5 C with M7 strings of 31, so that code 15's trip less 3 sigma clears 85 C (doc/notes/sizing-7-window-lift.md). The project row fold_offset keeps its 2 C and is out of reach of the named levers (signoff/pending). The larger offset moves the trimmed trip by 1.05 to 1.15 C for a period 10% longer or shorter, over the 1 C of the stretch row clock_period. The price of the core is power, 0.57 uA of the 0.6 uA row (doc/notes/power-guarded-core.md). The settings tried are in the sizing rounds of doc/notes/sizing-levers.md, with the curves in doc/trim_span.png.
 
 ## Sign-off and commands
 

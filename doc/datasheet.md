@@ -25,45 +25,45 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 
 ## Timing of a period
 
-Each period starts at the rising CLK edge. Figures from the phases bench of the CI run of b67c623 (2026-12-26).
+Each period starts at the rising CLK edge. Figures from the phases decks of the CI run of 8a3e655 with a 70 ns largest step, run by hand (2026-12-26; doc/notes/sample-reset-timestep.md).
 
 | Phase | Starts | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sample (SMP): VCMP onto the hold capacitor; HOT changes only here | CLK rising edge | 2.33 us | 2.68 us | 1.93 us |
-| Reset (RST): current-limited lift of VB and VN | end of SMP, 15 to 16 ns later | 2.57 us | 2.93 us | 2.11 us |
+| Sample (SMP): VCMP onto the hold capacitor; HOT changes only here | CLK rising edge | 2.32 us | 2.68 us | 1.93 us |
+| Reset (RST): current-limited lift of VB and VN | end of SMP, 15 to 16 ns later | 2.57 us | 2.94 us | 2.11 us |
 | Settle: the loop returns to point A below the trip, or collapses above it | end of RST | about 95 us | about 94 us | about 96 us |
 
-The reset injects about 1.10 pC at the 85 C soak (437 nA for 2.51 us at tt, model bench). At 1.08 V it is 2.08 to 2.68 times the charge that lifts the collapsed loop to point A one degree below the trimmed fold (row reset_margin).
+The reset injects about 1.10 pC at the 85 C soak (437 nA for 2.51 us at tt, model bench). At 1.08 V it is 2.09 to 2.65 times the charge that lifts the collapsed loop to point A one degree below the trimmed fold (row reset_margin).
 
 ## Main characteristics
 
-From the `signoff run` inside `.ci/run` on a clean clone of commit b67c623 (2026-12-26), at 1.2 V unless stated, on the schematic; the core's layout is signed off alone (signoff/cts_core.toml), and the macro figures are not yet from its extraction. Model figures come from the real-number model fitted in the same run. The README's table of results gives every row with its limit and status.
+From the `signoff run` inside `.ci/run` on a clean clone of commit 8a3e655 (2026-12-26; M7 as three strings of 31), at 1.2 V unless stated, on the schematic; the core's layout is signed off alone (signoff/cts_core.toml), and the macro figures are not yet from its extraction. Model figures come from the real-number model fitted in the same run. The README's table of results gives every row with its limit and status.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Trimmed trip (reset and sample, 1 C grid), code chosen | 85 C, code 11 | 85 C, code 10 | 84 C, code 10 | 80 to 90 C |
-| Trimmed trip over 8 mismatch samples | 84 to 86 C | | | 80 to 90 C |
-| DC fold of the trimmed code, and the trip above it | 78.05 C, 6.95 C | 77.46 C, 7.54 C | 76.58 C, 7.42 C | fold at least 75 C (design), offset at most 2 C (project row, out of reach) |
+| Trimmed trip (reset and sample, 1 C grid), code chosen | 85 C, code 9 | 84 C, code 8 | 84 C, code 8 | 80 to 90 C |
+| Trimmed trip over 8 mismatch samples | 85 to 86 C | | | 80 to 90 C |
+| DC fold of the trimmed code, and the trip above it | 77.97 C, 7.03 C | 77.39 C, 6.61 C | 76.88 C, 7.12 C | fold at least 75 C (design), offset at most 2 C (project row, out of reach) |
 | HOT held up to | 105 C | 105 C | 105 C | at least 105 C |
 | Reads cool after start with VB at 0 V, 70 C | 101.49 us | 101.45 us | 101.47 us | at most 200 us |
 | Search against the exhaustive sweep at 85 C | 0 codes | 0 codes | 0 codes | at most 1 code |
-| Trip shift, 1.08 V to 1.32 V | 0 C | 1 C | 1 C | at most 3 C |
+| Trip shift, 1.08 V to 1.32 V | 0 C | 0 C | 0 C | at most 3 C |
 | Least bias or output branch at 105 C | 27.38 nA | 23.02 nA | 33.37 nA | at least 20 nA |
-| Least loop branch at 70 C, trimmed | 93.44 nA | 87.69 nA | 84.62 nA | at least 20 nA |
-| Average VDDA current, 27 C, periods 2 to 4 | 0.5703 uA | | | at most 0.6 uA (tt only) |
+| Least loop branch at 70 C, trimmed | 93.82 nA | 88.40 nA | 85.93 nA | at least 20 nA |
+| Average VDDA current, 27 C, periods 2 to 4 | 0.5724 uA | | | at most 0.6 uA (tt only) |
 | Bias settled after a supply ramp from zero | 7.24 us | 9.09 us | 4.26 us | at most 100 us |
-| Trip, code 0 to code 15 (transistors, reset and sample) | 67 to 94 C | 69 to 95 C | 67 to 94 C | code 15 at least 85 C, code 0 at most 85 C |
-| Largest step between codes (model) | 2.25 C | 2.15 C | 2.35 C | at most 3 C |
-| Carry step, 8 samples at tt (model) | 1.53 to 1.95 C | | | above 0 C, at most 3 C |
-| Middle-code trip, sigma over 8 samples (model) | 2.66 C | | | |
-| Trimmed trip moved by a period 10% longer or shorter (model) | 1.15 C | 1.15 C | 1.10 C | at most 1 C (stretch, missed) |
-| Model's trimmed trip against the transistors' (model) | 0 C | 1 C | 0 C | at most 2 C |
+| Trip, code 0 to code 15 (transistors, reset and sample) | 71 to 98 C | 72 to 99 C | 71 to 99 C | code 15 at least 85 C, code 0 at most 85 C |
+| Largest step between codes (model) | 2.35 C | 2.25 C | 2.45 C | at most 3 C |
+| Carry step, 8 samples at tt (model) | 1.57 to 1.99 C | | | above 0 C, at most 3 C |
+| Middle-code trip, sigma over 8 samples (model) | 2.62 C | | | |
+| Trimmed trip moved by a period 10% longer or shorter (model) | 1.15 C | 1.10 C | 1.05 C | at most 1 C (stretch, missed) |
+| Model's trimmed trip against the transistors' (model) | 0 C | 0 C | 0 C | at most 2 C |
 | Model chips trimmed into 80 to 90 C, 200 a corner (model) | 100% | 100% | 100% | |
 | Core area (drawn, bounding box) | 17,707 um2 | | | |
 
-Of the 0.5703 uA at tt, the core draws 416 nA, the output 61 nA, the bias 72 nA and the sample block 22 nA (power bench of the same run, periods 2 to 4). Each period takes 1.63 pC in the sample phase, 4.07 pC in the reset phase and 51.34 pC in the settle phase.
+Of the 0.5724 uA at tt, the core draws 418 nA, the output 61 nA, the bias 72 nA and the sample block 21 nA (power bench of the same run, periods 2 to 4). Each period takes 1.64 pC in the sample phase, 4.07 pC in the reset phase and 51.60 pC in the settle phase.
 
-doc/trim_span.png: the model's reset-and-sample trip against code at the three corners and in the 8 mismatch samples at tt, with the DC folds dashed and the transistors' trips as squares, drawn by scripts/plot_trim_span.py (`make plots`) from the trim sweep runs of the CI run of b67c623.
+doc/trim_span.png: the model's reset-and-sample trip against code at the three corners and in the 8 mismatch samples at tt, with the DC folds dashed and the transistors' trips as squares, drawn by scripts/plot_trim_span.py (`make plots`) from the trim sweep runs of the CI run of 8a3e655.
 
 ![Trip against code](trim_span.png)
 
@@ -78,16 +78,16 @@ model/cts_model.py models VB against temperature and time in the terms of the re
 
 Points A and B are the crossings of the two curves, and the DC fold is where they meet. The model integrates C dVB/dt = I2 - I1 + Ireset through two periods and reads the comparator at the end of the last sample, as the transistor benches do, so it keeps the bistability, the reset's lift, the slow passage past the lost point A, and the sample. It runs cts_trim's search at the 85 C soak and finds its own trip of that code on the 1 C grid, which the bench holds against the transistors' reset-and-sample trip of the same code.
 
-| Model bench, CI run of b67c623 | tt | ss_cold | ff_hot |
+| Model bench, CI run of 8a3e655 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Trimmed code, model's trip, transistors' trip | 11, 85 C, 85 C | 10, 84 C, 85 C | 10, 84 C, 84 C |
-| Code 0: DC fold, model's trip | 60.35 C, 67 C | 62.03 C, 69 C | 60.31 C, 67 C |
-| Code 8: DC fold, model's trip | 72.58 C, 79 C | 73.95 C, 81 C | 72.85 C, 80 C |
-| Code 15: DC fold, model's trip | 86.33 C, 93 C | 87.42 C, 94 C | 87.07 C, 94 C |
+| Trimmed code, model's trip, transistors' trip | 9, 85 C, 85 C | 8, 84 C, 84 C | 8, 84 C, 84 C |
+| Code 0: DC fold, model's trip | 63.52 C, 70 C | 65.08 C, 72 C | 63.87 C, 71 C |
+| Code 8: DC fold, model's trip | 76.09 C, 83 C | 77.34 C, 84 C | 76.84 C, 84 C |
+| Code 15: DC fold, model's trip | 90.31 C, 97 C | 91.21 C, 98 C | 91.60 C, 99 C |
 
 The trips of codes 0, 8 and 15 use the capacitance read at code 8 and the soak; the trimmed code's uses its own. The trim-yield record of 1,000 model chips a corner (`make yield`, doc/notes/model-yield.md, 2026-12-26) trims every chip to 83 to 85 C at each corner. The trim sweep uses the same model at every code, on a 2.5 C lattice of transfer curves around each code's fold and trip, with C read at codes 0, 7, 8 and 15 and bisecting each edge to 0.05 C (0.006 C at the carry).
 
-doc/bistability.png: points A and B of the trimmed code at tt against temperature, from the model bench's curves of the CI run of b67c623, with the trip of the model and of the transistors. doc/period.png: the second period of the transistor runs one degree below and at the trip at tt, with the model's VB beside them (same run). Both are drawn by scripts/plot_model.py (`make plots`). doc/trim_yield.png: the trimmed trips of the 1,000 model chips at each corner, from that record, drawn by scripts/plot_model.py yield.
+doc/bistability.png: points A and B of the trimmed code at tt against temperature, from the model bench's curves of the CI run of 8a3e655, with the trip of the model and of the transistors. doc/period.png: the second period of the transistor runs one degree below and at the trip at tt, with the model's VB beside them (same run). Both are drawn by scripts/plot_model.py (`make plots`). doc/trim_yield.png: the trimmed trips of the 1,000 model chips at each corner, from that record, drawn by scripts/plot_model.py yield.
 
 ![Operating points of the loop](bistability.png)
 

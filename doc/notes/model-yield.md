@@ -24,18 +24,18 @@ is trimmed and most chips trip below 80 C. Both are the same failures as the row
 trim_span_high (signoff/pending).
 
 **On the guarded core.** The record above is the first cut's. It was drawn again on the guarded core
-with five readout copies, by `make -j3 yield YIELD_OUT=/tmp/yield` (1,000 chips, seed 1, at each
-corner) on 2026-12-26, with the model and benches of commit 0b2b065 and the chips' sigma raised to the guarded core's
-2.66 C (trim sweep, 8 samples at tt, CI run of b67c623; committed with this record);
-doc/trim_yield.png is now drawn from it.
+with five readout copies and M7 as three strings of 31, by `make -j3 yield YIELD_OUT=/tmp/yield7`
+(1,000 chips, seed 1, at each corner) on 2026-12-26, with the chips' sigma raised to the guarded
+core's 2.66 C (trim sweep, 8 samples at tt, CI run of b67c623); doc/trim_yield.png is drawn from it.
+The same record on M7 strings of 32 gave the same percentiles and shares.
 
 | Corner | Model trip, trimmed code | Transistor trip | Trimmed trips (5th, 50th, 95th percentile) | In 80 to 90 C |
 |---|---|---|---|---|
-| tt | 85 C, code 11 | 85 C | 84, 85, 85 C | 100.0% |
-| ss_cold | 84 C, code 10 | 85 C | 84, 85, 85 C | 100.0% |
-| ff_hot | 84 C, code 10 | 84 C | 84, 85, 85 C | 100.0% |
+| tt | 85 C, code 9 | 85 C | 84, 85, 85 C | 100.0% |
+| ss_cold | 84 C, code 8 | 84 C | 84, 85, 85 C | 100.0% |
+| ff_hot | 84 C, code 8 | 84 C | 84, 85, 85 C | 100.0% |
 
-The window now spans 67 to 94 C at tt and ff_hot and 69 to 94 C at ss_cold (model, codes 0 and
-15), so every chip finds a code near the soak: all 3,000 trimmed trips lie at 83 to 85 C. The record holds
-the model's chips only: the mismatch of the transistors' own samples is in the trim sweep's rows,
-where code 15's trip less 3 sigma is still short of 85 C at tt and ff_hot (signoff/pending).
+The window spans 70 to 97 C at tt, 72 to 98 C at ss_cold and 71 to 99 C at ff_hot (model, codes 0
+and 15), so every chip finds a code near the soak: all 3,000 trimmed trips lie at 83 to 85 C. The
+record holds the model's chips only; the mismatch of the transistors' own samples is in the trim
+sweep's rows.

@@ -2,7 +2,7 @@
 
 A handful of sizes place the core's trip window. We judge each by what it does to the window's level (the trip of code 8 at tt), the corner spread (ss minus ff at a code), the fold offset and the loop current (at tt and 27 C, code 8). The fold offset is how far the reset-and-sample trip lies above the DC fold. It grows with the capacitance on VB, VN and VP over the loop current near the fold (doc/notes/core-collapse-offset.md), and in this core that capacitance is mostly gate area.
 
-The evidence comes from six sizing rounds, all run on 2026-12-25:
+The evidence comes from seven sizing rounds, run on 2026-12-25 and, the seventh, 2026-12-26:
 
 | Round | Note | What it sized |
 |---|---|---|
@@ -12,13 +12,14 @@ The evidence comes from six sizing rounds, all run on 2026-12-25:
 | 4 | doc/notes/sizing-4-switch-leakage.md | setting A, and the leakage of lv switches at ff |
 | 5 | doc/notes/sizing-5-setting-c.md | the spread cancelled by M7's width, setting C |
 | 6 | doc/notes/sizing-6-fold-offset.md | the guarded core's capacitance cut until the fold offset fits, and the window lifted back |
+| 7 | doc/notes/sizing-7-window-lift.md | the window lifted 4 to 5 C by M7 strings of 31, for code 15's 3-sigma row |
 
 Rounds 1 and 2 moved a fold that the array switches' leakage into VN makes (doc/notes/core-switch-leakage.md), while rounds 3 to 5 moved the loop's own fold with the switches kept quiet. A lever can act differently on the two, and M7's length does.
 
 | Lever | Level | Corner spread | Fold offset | Loop current | Evidence |
 |---|---|---|---|---|---|
 | M7 width | Wider lifts it. At 0.3u the first cut's tt code 8 rose from 74.6 to 104.0 C, and on setting A 0.15u to 0.25u lifts it from 36.5 to 63.5 C. | The main lever on the own fold. A narrow M7 shifts more between corners (172 mV at 0.15u/0.75u, 160 mV at 0.18u, 134 mV at 0.3u) and cancels M3 plus M5. Code-8 spread is -10, 0, 4, 9, 15 and 23 C at 0.15u, 0.18u, 0.2u, 0.22u, 0.25u and 0.3u. On the first cut a wider M7 added about 0.9 C of spread per C of lift. | Not measured. M7's gate is on VB but small (1.1 um2 for one string of eight 0.18u/0.75u), so a wider M7 adds current for little capacitance. | Rises steeply, 74, 126, 402 and 846 nA at 0.15u, 0.18u, 0.25u and 0.3u. | Round 1, Settings tried and What the settings show. Round 5, What sets the spread, Reduced deck and What limits it. |
-| M7 length and series count | A longer device or a longer string lowers it. Setting A at 1u in place of 0.75u fell from 79.5 to 62.5 C at tt code 8. Five units in place of nine lifted code 8 from 22 to 86 C at tt. G4 with 6 in place of 8 rose from 67.5 to 95.5 C. | On the first cut's leakage fold, length at the same W/L set most of the spread (41.9 C at 6u, 4.4 C at 0.75u, window 39 C lower at tt). On the own fold at 0.18u, 1u in place of 0.75u spreads 2 C. | Not measured. doc/notes/core-corner-spread.md counts collapse time among the costs of the short M7 of round 1. | Falls with length and count, 846 to 333 nA (setting A, 1u) and 126 to 58 nA (0.18u, 1u). Doubling every stack kept the fold at half the current. | Round 1, What the settings show. Round 2, Results. Round 5, Reduced deck and Sweep (G4 rows). |
+| M7 length and series count | A longer device or a longer string lowers it. Setting A at 1u in place of 0.75u fell from 79.5 to 62.5 C at tt code 8. Five units in place of nine lifted code 8 from 22 to 86 C at tt. G4 with 6 in place of 8 rose from 67.5 to 95.5 C. On the guarded core 31 in place of 32 lifted codes 0 and 15 by 4 to 5 C (round 7). | On the first cut's leakage fold, length at the same W/L set most of the spread (41.9 C at 6u, 4.4 C at 0.75u, window 39 C lower at tt). On the own fold at 0.18u, 1u in place of 0.75u spreads 2 C. | Not measured. doc/notes/core-corner-spread.md counts collapse time among the costs of the short M7 of round 1. | Falls with length and count, 846 to 333 nA (setting A, 1u) and 126 to 58 nA (0.18u, 1u). Doubling every stack kept the fold at half the current. | Round 1, What the settings show. Round 2, Results. Round 5, Reduced deck and Sweep (G4 rows). |
 | M7 strings | More strings of the same make lift it. Two strings lifted code 8 from 14/22/22 to 102/98/74 C at ss/tt/ff. | At the same W/L the folds stay within 1 C (F2, and setting C with 37 M6 units, four strings of 32). On the first cut eight strings of 12u spread 50.2 C against 41.9 C. | Not measured. | Same at the same W/L (135 and 132 nA, F2). | Round 1, Settings tried. Round 2, Results. Round 4, Lighter array units. Round 5, Sweep and What limits it. |
 | M3 width | Narrower lifts it. On the first cut 0.75u and 3u put tt code 8 at 93.0 and 53.9 C against 74.6 C at 1.5u. On setting A at 0.18u, 2u, 1.5u and 1u give 76.5, 91.5 and 116.5 C. | M3's width sets its own shift, so it fine-tunes the spread. At the same W/L, 0.5u/10u and 1u/20u spread 12 and -8 C at code 8. On the first cut a narrower M3 added about 1 C of spread per C of lift. | Not measured. | Narrower raises it, 274, 351 and 485 nA at 2u, 1.5u and 1u. | Round 1, What the settings show. Round 3, Results. Round 5, What sets the spread and Reduced deck. |
 | M3 length and series | Longer or more in series lifts it. Two, three and four in series put tt code 8 at 58, 74 and 86 C. On setting A at 0.18u, 20u and two in series give 57.5 and 69.5 C against 43.5 C. | On the leakage fold each lift widened the spread (16, 24 and 32 C). On the own fold 20u spreads -9 C and two in series -2 C at code 8. An M3 long enough to leave deep subthreshold loses the fold at ff. | Not measured. | Rises, 126 to 199 nA (20u) and 243 nA (two in series). | Round 2, Results. Round 5, Reduced deck and Sweep. |
