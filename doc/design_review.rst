@@ -594,8 +594,8 @@ the offset cut by the sixth sizing round before any layout (G1). Figures are fro
      - Transistor trips at the nominal corners only, the model alone in mismatch samples; the trip
        search from the fold plus that corner's measured offset; the cost table printed
      - scripts/bench_cost.py in CI
-     - the CI run of b67c623: 16,874 s of CPU with the planted faults (trim sweep 4,422 s, trip
-       3,102 s, trim 2,042 s, K-array fault 1,848 s), 4.69 core-hours, and 52 minutes on 8 cores:
+     - the CI run of 8a3e655: 16,422 s of CPU with the planted faults (trim sweep 4,377 s, trip
+       3,494 s, K-array fault 1,845 s, trim 1,727 s), 4.56 core-hours, and 51 minutes on 8 cores:
        over the 3.3 core-hour budget and the 30-minute aim (signoff/pending, ci_cost;
        doc/notes/ci-cost.md)
    * - R27

@@ -21,7 +21,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 8a3e655 (2026-12-26; build/signoff/cts/spec/values.csv), on the core with M7 as three strings of 31 (doc/notes/sizing-7-window-lift.md). In that run the phases deck stopped on "Timestep too small" at ss_cold, so reset_width and phase_gap gave no value there and the run ended SIGNOFF ERROR on signoff/cts.toml; the deck now takes a 70 ns largest step, and those two rows come from that run's three phases decks with the new step, run by hand (doc/notes/sample-reset-timestep.md). Every other row of signoff/cts.toml passed or stands in signoff/pending (fold_offset), and signoff/cts_core.toml ended SIGNOFF PASS. The last whole `.ci/run` that ended green is that of b67c623, the same macro with M7 strings of 32. Every macro figure is on the schematic of the guarded core, with five readout copies and a 14-unit reset injector. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. FAULTS_SENTENCE COST_SENTENCE
+The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 8a3e655 (2026-12-26; build/signoff/cts/spec/values.csv), on the core with M7 as three strings of 31 (doc/notes/sizing-7-window-lift.md). In that run the phases deck stopped on "Timestep too small" at ss_cold, so reset_width and phase_gap gave no value there and the run ended SIGNOFF ERROR on signoff/cts.toml; the deck now takes a 70 ns largest step, and those two rows come from that run's three phases decks with the new step, run by hand (doc/notes/sample-reset-timestep.md). Every other row of signoff/cts.toml passed or stands in signoff/pending (fold_offset), and signoff/cts_core.toml ended SIGNOFF PASS. The last whole `.ci/run` that ended green is that of b67c623, the same macro with M7 strings of 32. Every macro figure is on the schematic of the guarded core, with five readout copies and a 14-unit reset injector. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. The three planted faults of signoff/cts.toml were caught in that run, the K-array fault by trim_step (largest steps 4.60, 4.45 and 4.75 C at tt, ss_cold and ff_hot), the injector fault by reset_margin (1.165, 1.070 and 1.376) and the logic fault by logic_bench, and so was the layout fault of signoff/cts_core.toml. The run took 51 minutes on 8 cores and 4.56 core-hours of CPU in its benches and faults, over the 30 minutes and the 3.3 core-hours that CI aims at; on a 2-core machine it would need about 140 minutes (signoff/pending, ci_cost; doc/notes/ci-cost.md).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|

@@ -40,7 +40,9 @@
 
 The same decks give the same figures from run to run, but their CPU time moves by about 10% with the machine's load: the trip bench took 2,826 s in the CI run of 1af1281 and 3,102 s here on the same netlist and decks. Some benches grew for reasons of their own: the follower bench now runs to its end, the K-array fault's ss_cold sweep now runs through, and the model bench reads the curves at ss_cold slowly (below).
 
-**What is left.** 4.69 core-hours is over the 3.3 budget: on a 2-core machine this CI would need about 145 minutes against its 120, and it stands in signoff/pending (ci_cost). Where the time goes now:
+The CI run of 8a3e655, on M7 strings of 31 (doc/notes/sizing-7-window-lift.md), took 16,422 s (4.56 core-hours) and 51 minutes, with the trim sweep at 4,377 s, the trip bench at 3,494 s and the K-array fault at 1,845 s.
+
+**What is left.** 4.56 to 4.69 core-hours is over the 3.3 budget: on a 2-core machine this CI would need about 140 minutes against its 120, and it stands in signoff/pending (ci_cost). Where the time goes now:
 
 - The 24 trim searches, one in every bench run that needs a trimmed code (trip with its eight samples, trim, supply, recovery, loopfloor and power at their corners), take about 150 s each, about 3,600 s in all. Each is ten periods: two for the start synchroniser and two for each bit. The trip bench's eight samples (2,042 s) are mostly their searches.
 - The trim sweep: its nominal runs 2,034 s (ss_cold 948 s, of which most is DC decks that fall back on a transient operating point), its 32 samples 2,388 s at 50 to 110 s each. The K-array fault repeats the three nominal runs on its patched core.

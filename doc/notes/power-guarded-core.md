@@ -11,3 +11,4 @@ With the readout of two copies against a sixth of a unit, K1 drew 0.551 uA. The 
 That meets the row, 3% under its 0.6 uA, but is 40 nA over the design's own budget of 0.54 uA (architecture, Budgets). A core with 140 M6 units (L1) trims to code 12 at every corner with the same offset and about 4% less loop current, but its code-15 DC fold came to 85.3 to 85.6 C in the model against the 85 C of the drawn core's row fold_code15, and it would take the highest code's trip further from span_3sigma_high, so K1 was kept. The loop's current at 27 C is the lever left: it is set by how far 27 C lies below a fold at 78 C, and a fold offset within budget needs that current near the fold.
 
 **Later, five copies.** With five readout copies and a 14-unit injector the macro trims to codes 11, 10 and 10, one or two codes lower, and draws 0.5703 uA at tt, averaged over periods 2 to 4 (CI run of b67c623): the core 416 nA, the output 61 nA, the bias 72 nA and the sample block 22 nA. The lower code puts fewer array units in, which gives back more loop current than the two extra injector units take; the copies add none, as the sink limits their current once they win.
+With M7 as three strings of 31 (doc/notes/sizing-7-window-lift.md) it trims to codes 9, 8 and 8 and draws 0.5724 uA at tt (CI run of 8a3e655), the core 418 nA.
