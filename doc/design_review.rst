@@ -242,7 +242,8 @@ Figures are from dev runs of 2026-12-25 on the schematic (``signoff sim signoff/
        alone, untrimmed_sigma 2.45 C in the macro (was 3.88 C), and trip_mismatch and
        trim_span_high_mismatch are met. span_3sigma_low 64.8, 79.2 and 32.8 C (met) and
        span_3sigma_high 82.7, 98.2 and 59.0 C (tt, ss_cold, ff_hot; CI run of 4afa13f).
-       M7 is not resized yet
+       On the guarded core with M7 strings of 31: untrimmed_sigma 2.62 C, span_3sigma_high 87.9,
+       89.1 and 88.1 C (CI run of 8a3e655)
    * - R18
      - A fixed 1 pC reset may not lift VN near the fold at ss and 1.08 V
      - High
@@ -472,7 +473,9 @@ below, and is built in the third round (below).
      - M7 as four strings of 32 units (folds within 1 C of one string, fifth round), M3 as two
        parallel strings of two 0.6u/13u
      - rows trip_mismatch, span_3sigma_low and span_3sigma_high
-     - built: M7 of three strings of 32 (three, not four, for the power row), of 31 since the seventh sizing round, M3 of two strings of two; trip sigma 2.66 C at the middle code, 8 samples at tt (CI run of dbc0f51)
+     - built: M7 of three strings of 32 (three, not four, for the power row), of 31 since the
+       seventh sizing round, M3 of two strings of two; trip sigma 2.62 C at the middle code, 8
+       samples at tt; span_3sigma_high 87.9, 89.1 and 88.1 C (CI run of 8a3e655)
    * - G3
      - The follower's 30 nA tail and 8 nA more in the loop put bias, core and readout at 422
        against 384 nA at code 7 (tt, 27 C): about 0.50 uA in all, over the 0.45 uA design budget
