@@ -21,7 +21,7 @@ An over-temperature trip macro for a general-purpose microcontroller on IHP SG13
 
 ## Results
 
-The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 8a3e655 (2026-12-26; build/signoff/cts/spec/values.csv), on the core with M7 as three strings of 31 (doc/notes/sizing-7-window-lift.md). In that run the phases deck stopped on "Timestep too small" at ss_cold, so reset_width and phase_gap gave no value there and the run ended SIGNOFF ERROR on signoff/cts.toml; the deck now takes a 70 ns largest step, and those two rows come from that run's three phases decks with the new step, run by hand (doc/notes/sample-reset-timestep.md). Every other row of signoff/cts.toml passed or stands in signoff/pending (fold_offset), and signoff/cts_core.toml ended SIGNOFF PASS. The last whole `.ci/run` that ended green is that of b67c623, the same macro with M7 strings of 32. Every macro figure is on the schematic of the guarded core, with five readout copies and a 14-unit reset injector. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. The three planted faults of signoff/cts.toml were caught in that run, the K-array fault by trim_step (largest steps 4.60, 4.45 and 4.75 C at tt, ss_cold and ff_hot), the injector fault by reset_margin (1.165, 1.070 and 1.376) and the logic fault by logic_bench, and so was the layout fault of signoff/cts_core.toml. The run took 51 minutes on 8 cores and 4.56 core-hours of CPU in its benches and faults, over the 30 minutes and the 3.3 core-hours that CI aims at; on a 2-core machine it would need about 140 minutes (signoff/pending, ci_cost; doc/notes/ci-cost.md).
+The figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 8a3e655 (2026-12-26; build/signoff/cts/spec/values.csv), on the core with M7 as three strings of 31 (doc/notes/sizing-7-window-lift.md). In that run the phases deck stopped on "Timestep too small" at ss_cold, so reset_width and phase_gap gave no value there; the deck now takes a 70 ns largest step (doc/notes/sample-reset-timestep.md). The whole `.ci/run` on a clean clone of 8685c05, with that step, gave the same figure for every other row, gave the phases rows at every corner, and ended SIGNOFF PASS on signoff/cts_core.toml and SIGNOFF OPEN on signoff/cts.toml, with fold_offset alone open (signoff/pending). Every macro figure is on the schematic of the guarded core, with five readout copies and a 14-unit reset injector. The model rows come from the real-number model, fitted in the same run from block simulations. The drawn core is signed off alone in signoff/cts_core.toml (DRC clean, LVS match, 17,707 um2), and the macro benches do not run on its extraction yet (signoff/pending, core_extracted). The logic's rows come from Icarus and from the stock OpenROAD flow. The three planted faults of signoff/cts.toml were caught in that run, the K-array fault by trim_step (largest steps 4.60, 4.45 and 4.75 C at tt, ss_cold and ff_hot), the injector fault by reset_margin (1.165, 1.070 and 1.376) and the logic fault by logic_bench, and so was the layout fault of signoff/cts_core.toml. The run took 51 minutes on 8 cores and 4.56 core-hours of CPU in its benches and faults, over the 30 minutes and the 3.3 core-hours that CI aims at; on a 2-core machine it would need about 140 minutes (signoff/pending, ci_cost; doc/notes/ci-cost.md).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -59,8 +59,8 @@ The figures come from the `signoff run` inside `.ci/run` on a clean clone of com
 | hysteresis_low_supply (project) | the same at 1.08 V below its fold | 1 | 1 | 1 | 1 | met |
 | readout_fold_margin (project) | loop copies over the sink at the fold | at least 2 | 3.078 | 3.670 | 2.305 | met |
 | readout_collapse_margin (project) | sink over the collapsed loop | at least 2 | 118.5 | 391.0 | 22.49 | met |
-| reset_width (project) | RST pulse | at most 5 us | 2.57 us | 2.94 us | 2.11 us | met (single runs, below) |
-| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.4 ns | 16.0 ns | 16.4 ns | met (single runs, below) |
+| reset_width (project) | RST pulse | at most 5 us | 2.57 us | 2.94 us | 2.11 us | met (CI run of 8685c05) |
+| phase_gap (project) | SMP end to RST start | at least 5 ns | 15.4 ns | 16.0 ns | 16.4 ns | met (CI run of 8685c05) |
 | reset_margin (project) | reset charge at 1.08 V over the lift 1 C below the trimmed fold (model bench) | at least 2 | 2.256 | 2.086 | 2.649 | met |
 | clock_period (project) | model's trimmed trip moved by a period 10% longer or shorter | at most 1 C, stretch | 1.15 C | 1.10 C | 1.05 C | printed, missed (signoff/pending, clock_period_stretch) |
 | min_step (project) | carry step, 8 samples at tt (model) | above 0 C | 1.57 to 1.99 C | | | met |

@@ -25,7 +25,7 @@ The macro raises HOT when the die is above its trimmed trip (80 to 90 C specifie
 
 ## Timing of a period
 
-Each period starts at the rising CLK edge. Figures from the phases decks of the CI run of 8a3e655 with a 70 ns largest step, run by hand (2026-12-26; doc/notes/sample-reset-timestep.md).
+Each period starts at the rising CLK edge. Figures from the phases bench of the CI run of 8685c05 (2026-12-26), with its 70 ns largest step (doc/notes/sample-reset-timestep.md).
 
 | Phase | Starts | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
