@@ -136,7 +136,8 @@ def netlist():
     lines += ["",
               f"* M7: MOS resistor, {M7_STRINGS} strings of {M7_SERIES} {M7_WIDTH}/{M7_LENGTH}",
               "* Minimum width gives M7 about the corner shift of M3 and M5 together, so the fold's spread",
-              "* from ss to ff cancels. Several strings average its mismatch."]
+              "* from ss to ff cancels. Several strings average its mismatch. The series count sets the",
+              "* window's level: 31 in place of 32 lifts it 4 to 5 C (doc/notes/sizing-7-window-lift.md)."]
     for string in range(M7_STRINGS):
         nodes = ["s"] + [f"m7_{string}_{index}" for index in range(1, M7_SERIES)] + ["VSS"]
         for index in range(M7_SERIES):
