@@ -108,7 +108,7 @@ cts_trim is checked in Icarus around 409 model chips (400 drawn from Eq. 10 of t
 5. Release trim_start only after the code is stored. HOT then follows the macro.
 6. At every later power-up, after rst_n, drive code_in with the stored code and hold code_load high for two periods.
 
-The search keeps, bit by bit from the top, each bit whose trial still reads hot at the soak: it returns the code with the highest trip that reads hot at 85 C, so the trimmed trip lies one step or less below 85 C. Where no code reads hot it returns 0, and where every code does, 15.
+The search keeps, bit by bit from the top, each bit whose trial still reads hot at the soak: it returns the highest code whose trial reads hot at 85 C. A trial is sampled one period after its code is applied, so near the trip it can carry the previous trial's hot reading, and the trimmed trip can lie one degree above 85 C (84 to 86 C over the three corners and the 8 mismatch samples of the CI run of 8a3e655). Where no code reads hot it returns 0, and where every code does, 15.
 
 ## Layout
 
