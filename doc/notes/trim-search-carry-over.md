@@ -4,4 +4,4 @@
 
 **Cause.** A trial is sampled at the end of the one period that follows its code, and that period starts from the previous trial's state: after a trial that read hot, the loop has collapsed and VHOLD is high. Near the trip the comparator is still moving when SMP ends, so VHOLD keeps part of the earlier reading, and the trial can read hot one degree below the trip of the same code in steady operation. The trim bench (benches/macro.py, bench_trim) reads each code of its sweep on a deck of its own from the operating point, as a first trial would, so it does not meet the carried-over reading, and no bench held the sentence.
 
-**Fix.** Words only: the datasheet now says that the search returns the highest code whose trial reads hot at 85 C, that a trial can carry the previous trial's hot reading, and that the trimmed trip can lie one degree above 85 C (84 to 86 C in the CI run of 8a3e655). The search stays within one code of the sweep and every trip row holds, so the circuit and the logic are unchanged.
+**Fix.** Words only: the last paragraph of the datasheet's trim procedure now gives the rule as the search applies it and the trimmed trip's reach above the soak. In the session's runs the search returned a code within one of the steady sweep and every trimmed trip lay in 80 to 90 C; in the CI run of 8a3e655 trim_search reads 0 codes and the trip rows are met, so the circuit and the logic are unchanged.
